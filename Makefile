@@ -1,0 +1,49 @@
+# rasp-keeper build
+PYTHON ?= python3
+IVERILOG ?= iverilog
+COSIM := build/cosim
+
+# The table comes from the block runs' CSVs. A harness test without them can use
+# TABLE=$(COSIM)/refresh_table_test.sv, made from the generator's own test cases.
+TABLE ?= rtl/refresh_table.sv
+RTL := $(filter-out rtl/refresh_table.sv,$(wildcard rtl/*.sv)) $(TABLE)
+COSIM_TOPS := $(patsubst benches/%.sv,$(COSIM)/%.vvp,$(wildcard benches/*_tb.sv))
+
+.PHONY: all cosim table test pytest signoff sim netlists
+
+all: cosim
+
+cosim: $(COSIM_TOPS)
+
+$(COSIM)/%_tb.vvp: benches/%_tb.sv benches/host.sv $(RTL) | $(COSIM)
+	$(IVERILOG) -g2012 -Wall -s $*_tb -o $@ $< benches/host.sv $(RTL)
+
+table: rtl/refresh_table.sv
+
+rtl/refresh_table.sv: tools/make_table.py tools/detector_study.csv tools/retention.csv
+	$(PYTHON) tools/make_table.py --detector tools/detector_study.csv --retention tools/retention.csv --out $@
+
+$(COSIM)/refresh_table_test.sv: tools/make_table.py tests/cases/table_detector.csv tests/cases/table_retention.csv | $(COSIM)
+	$(PYTHON) tools/make_table.py --detector tests/cases/table_detector.csv --retention tests/cases/table_retention.csv --out $@
+
+$(COSIM):
+	mkdir -p $@
+
+# generated netlists, committed beside their generators
+netlists:
+	$(PYTHON) tools/make_top.py > circuits/rasp_keeper.sp
+	$(PYTHON) tools/make_array.py
+	$(PYTHON) tools/make_detector.py
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# the whole sign-off; its last line is the verdict, and only SIGNOFF PASS is signed off
+signoff: cosim
+	signoff run signoff/rasp_keeper.toml
+
+test: cosim pytest signoff
+
+# the whole macro at typical, with its figures
+sim: cosim
+	signoff sim signoff/rasp_keeper.toml macro --corner tt

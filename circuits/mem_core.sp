@@ -1,0 +1,55 @@
+* mem_core: gain-cell array with its sense, write, wordline and timing periphery
+
+.include gc_array.sp
+
+.subckt mem_core CLK EN ADDR0 ADDR1 ADDR2 ADDR3 WE RE REF D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 VREF Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VSS
+Xctrl CLK EN WE RE REF ADDR0 ADDR1 ADDR2 ADDR3 RBL_REP A0 A1 A2 A3
++ PRE_N RWL_EN SAE WWL_EN WBL_EN_D WBL_EN_R VDD VSS ctrl_timing
+
+Xrows A0 A1 A2 A3 RWL_EN WWL_EN RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
++ WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 RWL_REP VDD VSS wl_driver
+
+Xarray WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
++ RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
++ WBL0 WBL1 WBL2 WBL3 WBL4 WBL5 WBL6 WBL7 WBL8 WBL9 WBL10 WBL11 WBL12 WBL13 WBL14 WBL15
++ RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15
++ RWL_REP RBL_REP VDD VSS gc_array
+
+* VREF decoupling: 1 pF of MIM over the array keeps the kickback of 16 latches
+* firing together to tens of mV
+Xvref_decap VREF VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=25
+
+* columns
+Xsense0 RBL0 VREF PRE_N SAE Q0 VDD VSS sense_column
+Xsense1 RBL1 VREF PRE_N SAE Q1 VDD VSS sense_column
+Xsense2 RBL2 VREF PRE_N SAE Q2 VDD VSS sense_column
+Xsense3 RBL3 VREF PRE_N SAE Q3 VDD VSS sense_column
+Xsense4 RBL4 VREF PRE_N SAE Q4 VDD VSS sense_column
+Xsense5 RBL5 VREF PRE_N SAE Q5 VDD VSS sense_column
+Xsense6 RBL6 VREF PRE_N SAE Q6 VDD VSS sense_column
+Xsense7 RBL7 VREF PRE_N SAE Q7 VDD VSS sense_column
+Xsense8 RBL8 VREF PRE_N SAE Q8 VDD VSS sense_column
+Xsense9 RBL9 VREF PRE_N SAE Q9 VDD VSS sense_column
+Xsense10 RBL10 VREF PRE_N SAE Q10 VDD VSS sense_column
+Xsense11 RBL11 VREF PRE_N SAE Q11 VDD VSS sense_column
+Xsense12 RBL12 VREF PRE_N SAE Q12 VDD VSS sense_column
+Xsense13 RBL13 VREF PRE_N SAE Q13 VDD VSS sense_column
+Xsense14 RBL14 VREF PRE_N SAE Q14 VDD VSS sense_column
+Xsense15 RBL15 VREF PRE_N SAE Q15 VDD VSS sense_column
+Xwrite0 D0 CLK Q0 WBL_EN_D WBL_EN_R WBL0 VDD VSS write_driver
+Xwrite1 D1 CLK Q1 WBL_EN_D WBL_EN_R WBL1 VDD VSS write_driver
+Xwrite2 D2 CLK Q2 WBL_EN_D WBL_EN_R WBL2 VDD VSS write_driver
+Xwrite3 D3 CLK Q3 WBL_EN_D WBL_EN_R WBL3 VDD VSS write_driver
+Xwrite4 D4 CLK Q4 WBL_EN_D WBL_EN_R WBL4 VDD VSS write_driver
+Xwrite5 D5 CLK Q5 WBL_EN_D WBL_EN_R WBL5 VDD VSS write_driver
+Xwrite6 D6 CLK Q6 WBL_EN_D WBL_EN_R WBL6 VDD VSS write_driver
+Xwrite7 D7 CLK Q7 WBL_EN_D WBL_EN_R WBL7 VDD VSS write_driver
+Xwrite8 D8 CLK Q8 WBL_EN_D WBL_EN_R WBL8 VDD VSS write_driver
+Xwrite9 D9 CLK Q9 WBL_EN_D WBL_EN_R WBL9 VDD VSS write_driver
+Xwrite10 D10 CLK Q10 WBL_EN_D WBL_EN_R WBL10 VDD VSS write_driver
+Xwrite11 D11 CLK Q11 WBL_EN_D WBL_EN_R WBL11 VDD VSS write_driver
+Xwrite12 D12 CLK Q12 WBL_EN_D WBL_EN_R WBL12 VDD VSS write_driver
+Xwrite13 D13 CLK Q13 WBL_EN_D WBL_EN_R WBL13 VDD VSS write_driver
+Xwrite14 D14 CLK Q14 WBL_EN_D WBL_EN_R WBL14 VDD VSS write_driver
+Xwrite15 D15 CLK Q15 WBL_EN_D WBL_EN_R WBL15 VDD VSS write_driver
+.ends mem_core

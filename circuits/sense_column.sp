@@ -1,0 +1,31 @@
+* sense_column: bitline precharge, reference sample, StrongARM latch and data latch
+
+.subckt sense_column RBL VREF PRE_N SAE Q VDD VSS
+* precharge
+Xprecharge RBL PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* reference sample
+* VREF is sampled onto a column capacitor near the bitline's own, and both
+* inputs float while the latch fires, so its kickback (over 150 mV at ss) moves
+* them together instead of pulling RBL alone toward a 1.
+Xreference_sample VREF_COLUMN PRE_N VREF VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xreference_hold VREF_COLUMN VSS sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
+
+* StrongARM latch
+* the input pair has 0.45 um2 of gate each, for an offset sigma near 8 mV
+Xtail TAIL SAE VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xin_bitline X_ZERO RBL TAIL VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xin_reference X_ONE VREF_COLUMN TAIL VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xlatch_n_zero OUT_ZERO OUT_ONE X_ZERO VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xlatch_n_one OUT_ONE OUT_ZERO X_ONE VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xlatch_p_zero OUT_ZERO OUT_ONE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xlatch_p_one OUT_ONE OUT_ZERO VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xreset_out_zero OUT_ZERO SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xreset_out_one OUT_ONE SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xreset_x_zero X_ZERO SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xreset_x_one X_ONE SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* data latch: OUT_ONE falls when RBL ends below VREF, a stored 1
+Xset OUT_ONE QB VSS VSS VDD VDD Q sky130_fd_sc_hd__nand2_1
+Xclear OUT_ZERO Q VSS VSS VDD VDD QB sky130_fd_sc_hd__nand2_1
+.ends sense_column

@@ -1,0 +1,77 @@
+* wl_driver: 4:16 row decoder with read and write wordline drivers
+
+.subckt rwl_nand A B Y VDD VSS
+* the series pull-down carries the read current of up to 16 stored 1s,
+* near 0.8 mA, with about 0.1 V of drop
+Xpull_up_a Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpull_up_b Y B VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpull_down_a Y A MID VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xpull_down_b MID B VSS VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+.ends rwl_nand
+
+.subckt wwl_nand A B Y VDD VSS
+Xpull_up_a Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpull_up_b Y B VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpull_down_a Y A MID VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xpull_down_b MID B VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends wwl_nand
+
+.subckt wl_driver A0 A1 A2 A3 RWL_EN WWL_EN RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 RWL_REP VDD VSS
+* address complements
+Xinv_a0 A0 VSS VSS VDD VDD A0_N sky130_fd_sc_hd__inv_1
+Xinv_a1 A1 VSS VSS VDD VDD A1_N sky130_fd_sc_hd__inv_1
+Xinv_a2 A2 VSS VSS VDD VDD A2_N sky130_fd_sc_hd__inv_1
+Xinv_a3 A3 VSS VSS VDD VDD A3_N sky130_fd_sc_hd__inv_1
+
+* predecode: the enables enter here, so a row moves only when they do
+Xpre_read0 A0_N A1_N RWL_EN VSS VSS VDD VDD READ_LOW0 sky130_fd_sc_hd__and3_1
+Xpre_read1 A0 A1_N RWL_EN VSS VSS VDD VDD READ_LOW1 sky130_fd_sc_hd__and3_1
+Xpre_read2 A0_N A1 RWL_EN VSS VSS VDD VDD READ_LOW2 sky130_fd_sc_hd__and3_1
+Xpre_read3 A0 A1 RWL_EN VSS VSS VDD VDD READ_LOW3 sky130_fd_sc_hd__and3_1
+Xpre_write0 A0_N A1_N WWL_EN VSS VSS VDD VDD WRITE_LOW0 sky130_fd_sc_hd__and3_1
+Xpre_write1 A0 A1_N WWL_EN VSS VSS VDD VDD WRITE_LOW1 sky130_fd_sc_hd__and3_1
+Xpre_write2 A0_N A1 WWL_EN VSS VSS VDD VDD WRITE_LOW2 sky130_fd_sc_hd__and3_1
+Xpre_write3 A0 A1 WWL_EN VSS VSS VDD VDD WRITE_LOW3 sky130_fd_sc_hd__and3_1
+Xpre_high0 A2_N A3_N VSS VSS VDD VDD HIGH0 sky130_fd_sc_hd__and2_1
+Xpre_high1 A2 A3_N VSS VSS VDD VDD HIGH1 sky130_fd_sc_hd__and2_1
+Xpre_high2 A2_N A3 VSS VSS VDD VDD HIGH2 sky130_fd_sc_hd__and2_1
+Xpre_high3 A2 A3 VSS VSS VDD VDD HIGH3 sky130_fd_sc_hd__and2_1
+Xpre_replica VDD VDD RWL_EN VSS VSS VDD VDD READ_REPLICA sky130_fd_sc_hd__and3_1
+
+* read wordlines, low while reading
+Xrwl0 READ_LOW0 HIGH0 RWL0 VDD VSS rwl_nand
+Xrwl1 READ_LOW1 HIGH0 RWL1 VDD VSS rwl_nand
+Xrwl2 READ_LOW2 HIGH0 RWL2 VDD VSS rwl_nand
+Xrwl3 READ_LOW3 HIGH0 RWL3 VDD VSS rwl_nand
+Xrwl4 READ_LOW0 HIGH1 RWL4 VDD VSS rwl_nand
+Xrwl5 READ_LOW1 HIGH1 RWL5 VDD VSS rwl_nand
+Xrwl6 READ_LOW2 HIGH1 RWL6 VDD VSS rwl_nand
+Xrwl7 READ_LOW3 HIGH1 RWL7 VDD VSS rwl_nand
+Xrwl8 READ_LOW0 HIGH2 RWL8 VDD VSS rwl_nand
+Xrwl9 READ_LOW1 HIGH2 RWL9 VDD VSS rwl_nand
+Xrwl10 READ_LOW2 HIGH2 RWL10 VDD VSS rwl_nand
+Xrwl11 READ_LOW3 HIGH2 RWL11 VDD VSS rwl_nand
+Xrwl12 READ_LOW0 HIGH3 RWL12 VDD VSS rwl_nand
+Xrwl13 READ_LOW1 HIGH3 RWL13 VDD VSS rwl_nand
+Xrwl14 READ_LOW2 HIGH3 RWL14 VDD VSS rwl_nand
+Xrwl15 READ_LOW3 HIGH3 RWL15 VDD VSS rwl_nand
+Xrwl_replica READ_REPLICA VDD RWL_REP VDD VSS rwl_nand
+
+* write wordlines, low while writing
+Xwwl0 WRITE_LOW0 HIGH0 WWL0 VDD VSS wwl_nand
+Xwwl1 WRITE_LOW1 HIGH0 WWL1 VDD VSS wwl_nand
+Xwwl2 WRITE_LOW2 HIGH0 WWL2 VDD VSS wwl_nand
+Xwwl3 WRITE_LOW3 HIGH0 WWL3 VDD VSS wwl_nand
+Xwwl4 WRITE_LOW0 HIGH1 WWL4 VDD VSS wwl_nand
+Xwwl5 WRITE_LOW1 HIGH1 WWL5 VDD VSS wwl_nand
+Xwwl6 WRITE_LOW2 HIGH1 WWL6 VDD VSS wwl_nand
+Xwwl7 WRITE_LOW3 HIGH1 WWL7 VDD VSS wwl_nand
+Xwwl8 WRITE_LOW0 HIGH2 WWL8 VDD VSS wwl_nand
+Xwwl9 WRITE_LOW1 HIGH2 WWL9 VDD VSS wwl_nand
+Xwwl10 WRITE_LOW2 HIGH2 WWL10 VDD VSS wwl_nand
+Xwwl11 WRITE_LOW3 HIGH2 WWL11 VDD VSS wwl_nand
+Xwwl12 WRITE_LOW0 HIGH3 WWL12 VDD VSS wwl_nand
+Xwwl13 WRITE_LOW1 HIGH3 WWL13 VDD VSS wwl_nand
+Xwwl14 WRITE_LOW2 HIGH3 WWL14 VDD VSS wwl_nand
+Xwwl15 WRITE_LOW3 HIGH3 WWL15 VDD VSS wwl_nand
+.ends wl_driver

@@ -1,0 +1,113 @@
+Design review
+=============
+
+The plan was reviewed before design work began, by reading and hand calculation, and a second
+reading of the plan and the specification added four cases (R1 to R4). Each row gives the failing
+case, how serious it is, the fix that went into the design (or why there is none) and the bench or
+run that covers it. Where the covering run does not exist yet, the row says so and the item stands
+in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - idac5 biased 0.2 V from VDD gives picoamps, so I0 never reaches the flip current and every
+       trial holds (code 31 at every corner).
+     - serious
+     - DAC units biased a few n*UT below threshold by det_follower, 16 LSB near the flip current.
+     - loop bench prints I0 at codes 1, 16 and 31 beside the flip current; detector study
+       (``tools/detector_study.csv``)
+   * - 2
+     - One code above the flip only one LSB of excess I0 discharges the loop node, too slowly for
+       the 240 ns window, so the code lands high.
+     - serious
+     - I_LSB x 240 ns at least C_node x dV_decide; the off side is judged two codes above the
+       highest holding code; the table allows one code of error.
+     - loop bench (rows loop_holds, loop_decays) at every corner
+   * - 3
+     - A PTAT term from the beta multiplier's resistor follows the resistor corner, so a fast die
+       with nominal resistors reads as slow.
+     - serious
+     - No absolute resistance in the code path; the table takes the resistor corners crossed with
+       ss and ff.
+     - detector study at ss and ff with nominal resistors
+   * - 4
+     - DET_EN powered down only the bias. A loop whose last trial held keeps microamps after
+       calibration.
+     - serious
+     - DET_EN low turns off bias, follower and DAC and clamps the loop at zero.
+     - power bench: idle current after a held trial and after a supply ramp from 0 V
+   * - 5
+     - The kit's sf section makes the nfet fast and the pfet slow (fs the reverse), so the first
+       corners never ran the weak-0 case.
+     - serious
+     - Corners sf at 1.62 V, -40 C and fs at 1.62 V, 105 C.
+     - macro bench (row bit_errors) at sf and fs
+   * - 6
+     - At sf cold a stored 0 reads only 2 to 4 times slower than a 1, so a fixed SAE delay reads
+       a 0 as 1.
+     - serious
+     - SAE timed by a replica column that reads as a fresh 1; VREF about 200 mV below VDD.
+     - bitcell read bench at sf, 1.62 V, -40 C (``doc/bitcell_read.md``); access and macro benches
+   * - 7
+     - The first trial ran before I0 settled.
+     - moderate
+     - DET_EN raised by reset; bias within 1% in 240 ns.
+     - startup bench (row bias_startup); macro bench with a one-cycle reset
+   * - 8
+     - The synchroniser's two cycles were missing from the count (102 cycles).
+     - moderate
+     - The next code is applied at kick release; 15-cycle trials; 91 cycles in all.
+     - macro bench (row calibration_cycles); detector bench prints cal_cycles
+   * - 9
+     - A safety factor of 2 does not cover the leakiest of 256 cells.
+     - moderate
+     - Write device of at least 0.3 um2; table divides by exp(4.5 sigma / (n kT/q)).
+     - later: retention run at fs and ff, 105 C, with the write device shifted by -4.5 sigma
+   * - 10
+     - A stored 0 rises through the storage node's junction and can fail first.
+     - moderate
+     - Retention ends at the earlier of the 1 and the 0 losing 50 mV of margin.
+     - retention runs with both data values (``tools/retention.csv``)
+   * - 11
+     - RWL held low for the whole read half-cycle costs about 180 pJ a sweep.
+     - moderate
+     - RWL_EN ends when SAE fires.
+     - power bench (row refresh_energy)
+   * - 12
+     - The whole-macro bench is near 25 minutes a corner.
+     - moderate
+     - Target 20 minutes with ``minutes`` set; planted circuit faults aim at short benches.
+     - one timed tt run of the macro bench (``doc/runs.md``)
+   * - R1
+     - Writing 1s to one word every cycle holds WBL at VDD for half the time, and the write devices
+       of the other rows then charge their stored 0s at full leakage.
+     - serious
+     - WBL is driven only for a short self-timed pulse and returns to 0 V; the table's retention
+       includes a 0 held while its WBL is pulsed every cycle.
+     - retention run with WBL pulsed; a macro hold with another word written continuously is not
+       built yet (pending)
+   * - R2
+     - The table covers only corner dies, so a die between tt and ff can read tt's code and get
+       too long an interval.
+     - serious
+     - The generator interpolates code and log retention between neighbouring corners and takes
+       every interpolated die within one code.
+     - generator tests with dies between tt and ff (``tests/test_make_table.py``)
+   * - R3
+     - CLK parked low after a write keeps WWL on and WBL at VDD for the whole hold.
+     - serious
+     - WWL_EN and the WBL pulse are self-timed from the rising edge and end whatever CLK does.
+     - macro bench: the host parks CLK low directly after writing the last word, which holds 1s
+   * - R4
+     - The table's 105 C retention is not tied to the low supply, where a 1 lasts 3 to 4 times
+       less.
+     - serious
+     - The table takes the shortest retention over 1.62 and 1.98 V.
+     - retention runs at both supplies; a coldcal run at ff, 105 C, 1.62 V is not built yet (pending)
