@@ -74,20 +74,19 @@ xload_q0 Q0 0 0 VDD VDD q0_load sky130_fd_sc_hd__buf_2
 xload_q15 Q15 0 0 VDD VDD q15_load sky130_fd_sc_hd__buf_2
 
 .save v(VDD) i(Vsup) v(HOLD)
-.tran 0.1n 12.5u 0 20n
+.control
+tran 0.1n 12.5u 0 20n
 
 * idle windows, CLK stopped and DET_EN low
-.meas tran idle_ramp avg i(Vsup) from=3.5u to=4.5u
-.meas tran idle_held avg i(Vsup) from=7.5u to=8.5u
-.meas tran idle_sweep avg i(Vsup) from=11.5u to=12.5u
-.meas tran hold_at_disable find v(HOLD) at=5.99u
-.meas tran supply find v(VDD) at=12u
+meas tran idle_ramp avg i(Vsup) from=3.5u to=4.5u
+meas tran idle_held avg i(Vsup) from=7.5u to=8.5u
+meas tran idle_sweep avg i(Vsup) from=11.5u to=12.5u
+meas tran hold_at_disable find v(HOLD) at=5.99u
+meas tran supply find v(VDD) at=12u
 
 * one refresh sweep: the 16 REF cycles, each with its self-timed tail
-.meas tran sweep_charge integ i(Vsup) from=9.82u to=10.145u
+meas tran sweep_charge integ i(Vsup) from=9.82u to=10.145u
 
-.control
-run
 let idle_worst = -idle_ramp
 if -idle_held > idle_worst
   let idle_worst = -idle_held
