@@ -8,6 +8,10 @@ to the longest refresh interval that is safe at 105 C for every die able to prod
 macro serves scratch buffers in automotive and industrial controllers, where its main figure is zero
 bit errors from -40 to 105 C.
 
+The macro is delivered as two views: the transistor netlist `circuits/rasp_keeper.sp` (every analog
+block, with a kit buffer on each digital pin) and the synthesisable calibration logic
+`rtl/cal_ctrl.sv` with its table `rtl/refresh_table.sv`.
+
 ```
   CLK RST_N                          CLK ADDR WE RE REF D[15:0]
     |                                    |
@@ -31,7 +35,62 @@ bit errors from -40 to 105 C.
                                                                Q[15:0]
 ```
 
-RESULTS_TABLE
+## Results
+
+Every figure below is from the schematic (transistor netlists with estimated wire loads and
+junction areas; nothing is laid out yet). Each names the signoff bench and corner that made it.
+Rows not met, and parts not built yet, are listed in `signoff/pending`.
+
+| Figure | Limit | Result | Run |
+|---|---|---|---|
+| Bit errors, checkerboard and inverse, calibrated refresh | 0 at every corner | not measured: the bench stops at its 100-minute limit | macro, every corner |
+| Bit errors, calibrated at -40 C, held and read at 105 C | 0 at ff | not measured: the hot run stops at the time limit (cold code 26, interval 27.4 us) | coldcal, ff |
+| Sense margin at the end of the calibrated interval | at least 50 mV at ff | not measured: the bench stops at its time limit | macro, ff |
+| Read access, clock edge to Q | at most 6 ns at ss | 2.29 ns | access, ss |
+| Calibration, cycles after reset release | at most 100 | 91 at every corner (printed before the time limit) | macro, every corner |
+| Refresh sweep energy | at most 100 pJ at tt | 77.3 pJ | power, tt (all 1s) |
+| Idle current, detector disabled, CLK stopped | at most 0.25 uA at tt | 0.008 uA | power, tt |
+| Detector code, ss / tt / ff at 27 C | 1 to 30, at least 1 LSB apart | 12 / 15 / 18 | detector, ss, tt, ff |
+| Detector code spread over 40 mismatch samples | at most 1 LSB | 4 LSB, codes 13 to 17 (not met) | detector, tt, 40 samples |
+| Bias start-up to 1% of I0 at code 16 | at most 240 ns | 150 to 219 ns | startup, every corner |
+| Loop one code below the flip, hold ratio | at least 0.9 | 1.000 | loop, every corner |
+| Loop two codes above the flip, off ratio | at most 0.1 | 0.017 to 0.033 | loop, every corner |
+| Calibrated interval at 105 C, tt / ff (stretch, ratio 2) | none | 20.7 / 21.6 us | detector, tt at 105 C and ff |
+| Model retention against transistors | within 20% | not built | |
+| Calibration logic bench, reset test, flow | 0 failures, 0 unknowns, no violation or negative slack | not built | |
+
+## How it works
+
+At reset release cal_ctrl waits for the detector bias (which DET_EN starts while reset is still
+held), then runs five trials of 15 cycles. Each trial kicks the mirror loop high for two cycles with
+the next I0 code, releases it and samples HOLD 12 cycles later through a two-flop synchroniser.
+Codes above the flip point decay and codes below it hold, so the search keeps the highest code
+that held. The code indexes rtl/refresh_table.sv, and CAL_DONE rises 91 cycles after reset
+release with INTERVAL[15:0], the refresh interval in clock cycles. DET_EN then falls, which turns
+the whole detector off and clamps its loop at zero. The memory clock stays gated until CAL_DONE.
+
+The host refreshes every word once per INTERVAL with REF commands (16 cycles a sweep). A read
+pulls the addressed RWL low, and a replica column that reads as a fresh 1 fires the sense
+latches once a 1 has swung far enough below VREF. Writes and the write-back of a refresh are
+self-timed from the rising clock edge, so WWL and WBL are released whatever CLK does next.
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| CLK | input | 50 MHz, rising edge; may stop high or low between accesses, high for at least 7 ns |
+| RST_N | input | asynchronous reset; its release starts calibration |
+| ADDR[3:0], D[15:0] | input | word address and write data |
+| WE, RE, REF | input | write, read, refresh one word; ignored until CAL_DONE |
+| VREF | analog input | sense reference, about 200 mV below VDD and tracking it |
+| Q[15:0] | output | read data, valid within 6 ns of the clock edge, held until the next read or refresh |
+| CAL_DONE | output | calibration finished |
+| DET_CODE[4:0] | output | raw detector code, for test |
+| INTERVAL[15:0] | output | refresh interval in CLK cycles, saturating |
+
+The design of each part is in doc/: detector.md (the loop, its study and its mismatch), memory.md
+(array, sense, write and timing), bitcell_read.md, logic.md (cal_ctrl, the table and the
+co-simulation harness), design_review.rst and runs.md. Design failures met on the way, each with
+its cause and fix, are in doc/notes/.
 
 ## Set-up
 
@@ -47,7 +106,8 @@ item that failed is listed in `signoff/pending`.
 | `make test` | the CI test: builds the logic, runs the pytest tests, then `signoff run signoff/rasp_keeper.toml` |
 
 `.ci/run` installs what the tests need (pytest and NumPy from PyPI, make from Debian) and calls
-`make test`. The whole sign-off takes about CI_MINUTES minutes on 8 cores.
+`make test`. The whole sign-off takes about 110 minutes on 8 cores, most of it in the whole-macro bench, which
+still stops at its 100-minute limit (doc/runs.md).
 
 ## Layout of the repository
 
