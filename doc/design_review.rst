@@ -48,8 +48,8 @@ in ``signoff/pending``.
        corners never ran the weak-0 case.
      - serious
      - Corners sf at 1.62 V, -40 C and fs at 1.62 V, 105 C.
-     - macro bench (row bit_errors) at sf and fs, which still stops at its time limit
-       (``signoff/pending``)
+     - macro bench (row bit_errors) at sf and fs; fs loses every stored 1 after one hold
+       (``signoff/pending``, ``doc/notes/fast_pfet_ones.md``)
    * - 6
      - At sf cold a stored 0 reads only 2 to 4 times slower than a 1, so a fixed SAE delay reads
        a 0 as 1.
@@ -85,7 +85,7 @@ in ``signoff/pending``.
      - The whole-macro bench is near 25 minutes a corner.
      - moderate
      - Target 20 minutes with ``minutes`` set; planted circuit faults aim at short benches.
-     - timed runs of the macro bench (``doc/runs.md``); still over its 100-minute limit
+     - timed runs of the macro bench (``doc/runs.md``): 81 to 93 minutes a corner, far over the plan
    * - R1
      - Writing 1s to one word every cycle holds WBL at VDD for half the time, and the write devices
        of the other rows then charge their stored 0s at full leakage.
@@ -106,7 +106,7 @@ in ``signoff/pending``.
      - serious
      - WWL_EN and the WBL pulse are self-timed from the rising edge and end whatever CLK does.
      - macro bench: the host parks CLK low directly after writing the last word, which holds 1s;
-       the bench still stops at its time limit before the reads (``signoff/pending``)
+       no 0 was lost at any corner in the CI run
    * - R4
      - The table's 105 C retention is not tied to the low supply, where a 1 lasts 3 to 4 times
        less.

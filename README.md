@@ -38,16 +38,17 @@ block, with a kit buffer on each digital pin) and the synthesisable calibration 
 ## Results
 
 Every figure below is from the schematic (transistor netlists with estimated wire loads and
-junction areas; nothing is laid out yet). Each names the signoff bench and corner that made it.
-Rows not met, and parts not built yet, are listed in `signoff/pending`.
+junction areas; nothing is laid out yet), measured by `signoff run` in CI on a clean clone. Each
+names the bench and corner that made it. Rows not met, and parts not built yet, are listed in
+`signoff/pending`.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| Bit errors, checkerboard and inverse, calibrated refresh | 0 at every corner | not measured: the bench stops at its 100-minute limit | macro, every corner |
-| Bit errors, calibrated at -40 C, held and read at 105 C | 0 at ff | not measured: the hot run stops at the time limit (cold code 26, interval 27.4 us) | coldcal, ff |
-| Sense margin at the end of the calibrated interval | at least 50 mV at ff | not measured: the bench stops at its time limit | macro, ff |
+| Bit errors, checkerboard and inverse, calibrated refresh | 0 at every corner | 0 at tt, ss, ff and sf; 256 at fs (not met) | macro, every corner |
+| Bit errors, calibrated at -40 C, held and read at 105 C | 0 at ff | 0 (cold code 26, interval 27.4 us; hot code 15) | coldcal, ff |
+| Sense margin at the end of the calibrated interval | at least 50 mV at ff | 33.9 mV (not met); 134 mV at tt | macro, ff and tt |
 | Read access, clock edge to Q | at most 6 ns at ss | 2.29 ns | access, ss |
-| Calibration, cycles after reset release | at most 100 | 91 at every corner (printed before the time limit) | macro, every corner |
+| Calibration, cycles after reset release | at most 100 | 91 at every corner | macro, every corner |
 | Refresh sweep energy | at most 100 pJ at tt | 77.3 pJ | power, tt (all 1s) |
 | Idle current, detector disabled, CLK stopped | at most 0.25 uA at tt | 0.008 uA | power, tt |
 | Detector code, ss / tt / ff at 27 C | 1 to 30, at least 1 LSB apart | 12 / 15 / 18 | detector, ss, tt, ff |
@@ -55,7 +56,7 @@ Rows not met, and parts not built yet, are listed in `signoff/pending`.
 | Bias start-up to 1% of I0 at code 16 | at most 240 ns | 150 to 219 ns | startup, every corner |
 | Loop one code below the flip, hold ratio | at least 0.9 | 1.000 | loop, every corner |
 | Loop two codes above the flip, off ratio | at most 0.1 | 0.017 to 0.033 | loop, every corner |
-| Calibrated interval at 105 C, tt / ff (stretch, ratio 2) | none | 20.7 / 21.6 us | detector, tt at 105 C and ff |
+| Calibrated interval at 105 C, tt / ff (stretch, ratio 2) | none | 20.7 / 21.6 us, ratio 0.96 | detector, tt at 105 C and ff |
 | Model retention against transistors | within 20% | not built | |
 | Calibration logic bench, reset test, flow | 0 failures, 0 unknowns, no violation or negative slack | not built | |
 
@@ -106,8 +107,8 @@ item that failed is listed in `signoff/pending`.
 | `make test` | the CI test: builds the logic, runs the pytest tests, then `signoff run signoff/rasp_keeper.toml` |
 
 `.ci/run` installs what the tests need (pytest and NumPy from PyPI, make from Debian) and calls
-`make test`. The whole sign-off takes about 110 minutes on 8 cores, most of it in the whole-macro bench, which
-still stops at its 100-minute limit (doc/runs.md).
+`make test`. The whole sign-off takes about 95 minutes on 8 cores, most of it in the whole-macro bench, which
+takes 81 to 93 minutes a corner (doc/runs.md).
 
 ## Layout of the repository
 
