@@ -26,7 +26,8 @@ is in the memory cycles: a copy of the power deck under trtol = 1 (which XSPICE 
 whole-macro deck) was stopped after 12.7 minutes of CPU before the end of its 32 memory cycles, so
 a memory cycle costs more than 20 s, against about 10 minutes for all 91 calibration cycles. The
 bench's limit is now 110 minutes. The open fix is a smaller ctrl_timing and wl_driver (mem_core
-holds 2,002 transistors against a plan of 1,500).
+holds 2,002 transistors against a plan of 1,500). Until then the sign-off needs 8 cores to stay
+within two hours, because the six whole-macro runs each take a core for about 90 minutes.
 
 ## CI run on a clean clone
 
