@@ -17,6 +17,6 @@ with KLU (140 ms with the default sparse solver), and a memory cycle costs more 
 
 KLU is set for every simulation, the memory clock is gated off until calibration is done, the
 transient's largest step is 200 ns so the holds cost little, and the bench's limit was raised to 100 minutes.
-That was not enough, and the limit is now 110 minutes: in the CI run on a clean clone the bench
-took 81 to 93 minutes a corner. Cutting the device count of ctrl_timing and wl_driver is
+In the CI run on a clean clone the bench then took 81 to 93 minutes a corner, so the limit is now
+110 minutes to leave room at the slowest corner. Cutting the device count of ctrl_timing and wl_driver is
 the fix still open.
