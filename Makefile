@@ -20,8 +20,8 @@ $(COSIM)/%_tb.vvp: benches/%_tb.sv benches/host.sv $(RTL) | $(COSIM)
 
 table: rtl/refresh_table.sv
 
-rtl/refresh_table.sv: tools/make_table.py tools/detector_study.csv tools/retention.csv
-	$(PYTHON) tools/make_table.py --detector tools/detector_study.csv --retention tools/retention.csv --out $@
+rtl/refresh_table.sv: tools/make_table.py tools/detector_study.csv tools/retention.csv tools/search_error.csv
+	$(PYTHON) tools/make_table.py --detector tools/detector_study.csv --retention tools/retention.csv --search-error tools/search_error.csv --out $@
 
 $(COSIM)/refresh_table_test.sv: tools/make_table.py tests/cases/table_detector.csv tests/cases/table_retention.csv | $(COSIM)
 	$(PYTHON) tools/make_table.py --detector tests/cases/table_detector.csv --retention tests/cases/table_retention.csv --out $@

@@ -1,7 +1,7 @@
 * ctrl_timing: input registers and the self-timed read, write and refresh sequence
 
-.subckt ctrl_timing CLK EN WE RE REF ADDR0 ADDR1 ADDR2 ADDR3 RBL_REP A0 A1 A2 A3
-+ PRE_N RWL_EN SAE WWL_EN WBL_EN_D WBL_EN_R VDD VSS
+.subckt ctrl_timing CLK EN WE RE REF ADDR0 ADDR1 ADDR2 ADDR3 SWUNG A0 A1 A2 A3
++ PRE_N GO_READ RWL_EN SAE WWL_EN WBL_EN_D WBL_EN_R WBL_REP VDD VSS
 * input registers
 Xreg_en CLK EN VSS VSS VDD VDD EN_Q sky130_fd_sc_hd__dfxtp_1
 Xreg_we CLK WE VSS VSS VDD VDD WE_Q sky130_fd_sc_hd__dfxtp_1
@@ -25,15 +25,17 @@ Xany_cmd WE_Q READ_CMD VSS VSS VDD VDD ANY_CMD sky130_fd_sc_hd__or2_1
 Xvalid ANY_CMD EN_Q VSS VSS VDD VDD VALID sky130_fd_sc_hd__and2_1
 Xidle VALID START VSS VSS VDD VDD IDLE sky130_fd_sc_hd__nor2b_1
 
-* read: precharge off, RWL on until the replica bitline has swung, then SAE
+* read: precharge off, RWL on until the replica bitline has crossed VREF, then SAE
 Xprecharge_off GO_READ VSS VSS VDD VDD PRE_N sky130_fd_sc_hd__buf_2
-Xreplica_precharge RBL_REP PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* gate load of a StrongARM input, so that the replica bitline matches a column
-Xreplica_load VSS RBL_REP VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xsense_detect RBL_REP VSS VSS VDD VDD SWUNG sky130_fd_sc_hd__inv_1
+
+* SAE fires at the falling CLK edge at the latest, so a read of a row whose replica
+* cell holds no 1 (never written, or held past its retention) still ends.
+Xclk_n CLK VSS VSS VDD VDD CLK_N sky130_fd_sc_hd__inv_1
+Xlate GO_READ CLK_N VSS VSS VDD VDD LATE sky130_fd_sc_hd__and2_1
+
 * Hold SENSED until the read ends. Once their RWL is back at VDD, the replica cells pull
-* RBL_REP back up to about VDD - Vtn, which would otherwise fire SAE again.
-Xsensed_hold SENSED GO_READ SWUNG VSS VSS VDD VDD SENSED sky130_fd_sc_hd__a21o_1
+* RBL_REP back up, which would otherwise end SWUNG.
+Xsensed_hold SENSED GO_READ SWUNG LATE VSS VSS VDD VDD SENSED sky130_fd_sc_hd__a211o_1
 Xsensed_n SENSED VSS VSS VDD VDD SENSED_N sky130_fd_sc_hd__inv_1
 Xrwl_en GO_READ SENSED_N VSS VSS VDD VDD RWL_EN sky130_fd_sc_hd__and2_1
 Xsae SENSED VSS VSS VDD VDD SAE sky130_fd_sc_hd__buf_4
@@ -61,6 +63,9 @@ Xwwl_en WWL_OFF WINDOW VSS VSS VDD VDD WWL_EN sky130_fd_sc_hd__nor2b_1
 Xwbl_en WBL_OFF WINDOW VSS VSS VDD VDD WBL_EN sky130_fd_sc_hd__nor2b_1
 Xwbl_en_d WBL_EN WE_Q VSS VSS VDD VDD WBL_EN_D sky130_fd_sc_hd__and2_1
 Xwbl_en_r WBL_EN REF_Q VSS VSS VDD VDD WBL_EN_R sky130_fd_sc_hd__and2_1
+
+* replica write bitline: a 1 with every write and refresh of the row
+Xwbl_rep WBL_EN VSS VSS VDD VDD WBL_REP sky130_fd_sc_hd__buf_2
 
 * end of the sequence
 Xdone WBL_OFF READ_DONE IDLE VSS VSS VDD VDD DONE_N sky130_fd_sc_hd__nor3_1

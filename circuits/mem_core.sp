@@ -3,21 +3,29 @@
 .include gc_array.sp
 
 .subckt mem_core CLK EN ADDR0 ADDR1 ADDR2 ADDR3 WE RE REF D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 VREF Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VSS
-Xctrl CLK EN WE RE REF ADDR0 ADDR1 ADDR2 ADDR3 RBL_REP A0 A1 A2 A3
-+ PRE_N RWL_EN SAE WWL_EN WBL_EN_D WBL_EN_R VDD VSS ctrl_timing
+Xctrl CLK EN WE RE REF ADDR0 ADDR1 ADDR2 ADDR3 SWUNG A0 A1 A2 A3
++ PRE_N GO_READ RWL_EN SAE WWL_EN WBL_EN_D WBL_EN_R WBL_REP VDD VSS ctrl_timing
+
+Xreplica RBL_REP VREF PRE_N GO_READ SWUNG VDD VSS replica_sense
 
 Xrows A0 A1 A2 A3 RWL_EN WWL_EN RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 RWL_REP VDD VSS wl_driver
++ WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 VDD VSS wl_driver
 
 Xarray WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WBL0 WBL1 WBL2 WBL3 WBL4 WBL5 WBL6 WBL7 WBL8 WBL9 WBL10 WBL11 WBL12 WBL13 WBL14 WBL15
 + RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15
-+ RWL_REP RBL_REP VDD VSS gc_array
++ WBL_REP RBL_REP VDD VSS gc_array
 
 * VREF decoupling: 1 pF of MIM over the array keeps the kickback of 16 latches
 * firing together to tens of mV
 Xvref_decap VREF VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=25
+
+* estimated wire loads of the lines that run across all sixteen columns
+Csae_wire SAE VSS 20f
+Cprecharge_wire PRE_N VSS 20f
+Cwbl_en_d_wire WBL_EN_D VSS 16f
+Cwbl_en_r_wire WBL_EN_R VSS 16f
 
 * columns
 Xsense0 RBL0 VREF PRE_N SAE Q0 VDD VSS sense_column

@@ -28,4 +28,12 @@ Xreset_x_one X_ONE SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1
 * data latch: OUT_ONE falls when RBL ends below VREF, a stored 1
 Xset OUT_ONE QB VSS VSS VDD VDD Q sky130_fd_sc_hd__nand2_1
 Xclear OUT_ZERO Q VSS VSS VDD VDD QB sky130_fd_sc_hd__nand2_1
+
+* estimated wire loads of the latch nodes
+Ctail_wire TAIL VSS 0.5f
+Cx_zero_wire X_ZERO VSS 0.5f
+Cx_one_wire X_ONE VSS 0.5f
+Cout_zero_wire OUT_ZERO VSS 1f
+Cout_one_wire OUT_ONE VSS 1f
+Cq_wire Q VSS 1f
 .ends sense_column

@@ -16,7 +16,7 @@ Xpull_down_a Y A MID VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 nf=1 ad=0.58 as=0.
 Xpull_down_b MID B VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends wwl_nand
 
-.subckt wl_driver A0 A1 A2 A3 RWL_EN WWL_EN RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 RWL_REP VDD VSS
+.subckt wl_driver A0 A1 A2 A3 RWL_EN WWL_EN RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 VDD VSS
 * address complements
 Xinv_a0 A0 VSS VSS VDD VDD A0_N sky130_fd_sc_hd__inv_1
 Xinv_a1 A1 VSS VSS VDD VDD A1_N sky130_fd_sc_hd__inv_1
@@ -36,7 +36,6 @@ Xpre_high0 A2_N A3_N VSS VSS VDD VDD HIGH0 sky130_fd_sc_hd__and2_1
 Xpre_high1 A2 A3_N VSS VSS VDD VDD HIGH1 sky130_fd_sc_hd__and2_1
 Xpre_high2 A2_N A3 VSS VSS VDD VDD HIGH2 sky130_fd_sc_hd__and2_1
 Xpre_high3 A2 A3 VSS VSS VDD VDD HIGH3 sky130_fd_sc_hd__and2_1
-Xpre_replica VDD VDD RWL_EN VSS VSS VDD VDD READ_REPLICA sky130_fd_sc_hd__and3_1
 
 * read wordlines, low while reading
 Xrwl0 READ_LOW0 HIGH0 RWL0 VDD VSS rwl_nand
@@ -55,7 +54,6 @@ Xrwl12 READ_LOW0 HIGH3 RWL12 VDD VSS rwl_nand
 Xrwl13 READ_LOW1 HIGH3 RWL13 VDD VSS rwl_nand
 Xrwl14 READ_LOW2 HIGH3 RWL14 VDD VSS rwl_nand
 Xrwl15 READ_LOW3 HIGH3 RWL15 VDD VSS rwl_nand
-Xrwl_replica READ_REPLICA VDD RWL_REP VDD VSS rwl_nand
 
 * write wordlines, low while writing
 Xwwl0 WRITE_LOW0 HIGH0 WWL0 VDD VSS wwl_nand

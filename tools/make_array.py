@@ -5,9 +5,6 @@ import pathlib
 
 ROWS = 16
 COLUMNS = 16
-# replica cells that the replica wordline turns on together, so that the
-# replica bitline swings that many times faster than a column reading a 1
-REPLICA_ACTIVE = 2
 # estimated wire loads, from a cell pitch near 2.5 um
 BITLINE_WIRE_F = "10f"
 WORDLINE_WIRE_F = "12f"
@@ -18,7 +15,7 @@ OUTPUT = pathlib.Path(__file__).resolve().parent.parent / "circuits" / "gc_array
 def ports():
     names = [f"WWL{r}" for r in range(ROWS)] + [f"RWL{r}" for r in range(ROWS)]
     names += [f"WBL{c}" for c in range(COLUMNS)] + [f"RBL{c}" for c in range(COLUMNS)]
-    return names + ["RWL_REP", "RBL_REP", "VDD", "VSS"]
+    return names + ["WBL_REP", "RBL_REP", "VDD", "VSS"]
 
 
 def netlist():
@@ -34,14 +31,10 @@ def netlist():
             lines.append(f"Xcell_r{r}_c{c} WWL{r} WBL{c} RWL{r} RBL{c} SN_R{r}_C{c} VDD VSS gc_bitcell")
 
     lines.append("")
-    lines.append("* replica column: the first cells hold a 1 and read together")
-    lines.append("* The idle ones hold a 0, because idle 1s would clamp RBL_REP near the")
-    lines.append("* detecting inverter's threshold and make SAE slow at ss.")
+    lines.append("* replica column: one cell a row on that row's wordlines, written to 1")
+    lines.append("* with every write and refresh of its row, so it ages with its word")
     for r in range(ROWS):
-        if r < REPLICA_ACTIVE:
-            lines.append(f"Xreplica_r{r} VDD VDD RWL_REP RBL_REP VDD VDD VSS gc_bitcell")
-        else:
-            lines.append(f"Xreplica_r{r} VDD VDD VDD RBL_REP VSS VDD VSS gc_bitcell")
+        lines.append(f"Xreplica_r{r} WWL{r} WBL_REP RWL{r} RBL_REP SN_REP_R{r} VDD VSS gc_bitcell")
 
     lines.append("")
     lines.append("* estimated wire loads")
@@ -49,10 +42,10 @@ def netlist():
         lines.append(f"Crbl{c} RBL{c} VSS {BITLINE_WIRE_F}")
         lines.append(f"Cwbl{c} WBL{c} VSS {BITLINE_WIRE_F}")
     lines.append(f"Crbl_rep RBL_REP VSS {BITLINE_WIRE_F}")
+    lines.append(f"Cwbl_rep WBL_REP VSS {BITLINE_WIRE_F}")
     for r in range(ROWS):
         lines.append(f"Crwl{r} RWL{r} VSS {WORDLINE_WIRE_F}")
         lines.append(f"Cwwl{r} WWL{r} VSS {WORDLINE_WIRE_F}")
-    lines.append(f"Crwl_rep RWL_REP VSS {WORDLINE_WIRE_F}")
     lines.append(".ends gc_array")
     return "\n".join(lines) + "\n"
 

@@ -1,40 +1,105 @@
 #!/usr/bin/env python3
-"""Retention of the gain cell at 105 C over process and supply.
+"""Retention of a stored 1 and a stored 0 at 105 C, from transient reads of mem_core.
 
-Runs benches/retention.sp on the kit's own corner sections, which the
-signoff corners do not cover at 105 C and both supplies, and writes
-tools/retention.csv.
+    python3 tools/retention.py [--jobs 3] [--workdir DIR] [--output tools/retention.csv]
+
+Every row of the array is written with a checkerboard, the clock stops, and row k is read once
+after a hold of HOLDS_US[k]. Each read is a real one: floating storage nodes, the RWL edge of the
+row driver and SAE from the row's own replica cell. At the SAE edge of each read the margin of a
+column is VREF - RBL for a stored 1 and RBL - VREF for a stored 0. Retention of a value ends
+where its worst column's margin falls below LIMIT_MV, interpolated in log time between the reads
+on either side. A value that still clears the limit at the last read gets that hold as a lower
+bound.
 """
 
 import argparse
 import concurrent.futures
 import csv
+import math
 import os
 import pathlib
-import re
 import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+from bit_errors import MeasureError  # noqa: E402
+from sense_margin import margins  # noqa: E402
+
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 SUPPLIES = (1.62, 1.98)
 TEMP = 105
-# figure printed by the deck, and the data value it belongs to
-FIGURES = {
-    "retention_one_us": "1",
-    "retention_zero_us": "0",
-    "retention_zero_disturbed_us": "0_disturbed",
-}
-# the deck's hold windows, in us, for holds that never cross their limit
-HORIZON_US = {"1": 2000.0, "0": 2000.0, "0_disturbed": 300.0}
-LEVELS = ("sn_one_written", "sn_zero_written", "sn_fail_one", "sn_fail_zero",
-          "sn_disturbed_early")
-# first instant at which the deck judges a hold, in us
-FIRST_JUDGED_US = 0.02
+ROWS = 16
+HOLDS_US = (2, 5, 10, 15, 20, 30, 40, 50, 60, 80, 100, 120, 150, 200, 250, 300)
+PERIOD_NS = 20.0
+WRITE_START_NS = 10.0
+
+# 50 mV and three sigma of the latch offset (doc/memory.md, sense offset run at ff)
+OFFSET_SIGMA_MV = 12.0
+LIMIT_MV = 50.0 + 3 * OFFSET_SIGMA_MV
+
+CELLS = ("gc_bitcell", "sense_column", "write_driver", "wl_driver", "ctrl_timing", "replica_sense")
 
 
 class RetentionError(RuntimeError):
     pass
+
+
+def word(row):
+    """Checkerboard: even rows 0xaaaa, odd rows 0x5555."""
+    return 0xAAAA if row % 2 == 0 else 0x5555
+
+
+def edges_ns():
+    """Rising clock edges: sixteen writes, then one read a row after its hold."""
+    writes = [WRITE_START_NS + PERIOD_NS * row for row in range(ROWS)]
+    end = writes[-1] + PERIOD_NS
+    reads = [end + hold * 1000.0 for hold in HOLDS_US]
+    return writes, reads
+
+
+def pwl(points, vdd):
+    """A PWL source body from (time_ns, level) steps with 100 ps edges."""
+    parts = ["0", f"{points[0][1] * vdd:g}"]
+    level = points[0][1]
+    for time, value in points[1:]:
+        if value == level:
+            continue
+        parts += [f"{time:.3f}n", f"{level * vdd:g}", f"{time + 0.1:.3f}n", f"{value * vdd:g}"]
+        level = value
+    return "pwl(" + " ".join(parts) + ")"
+
+
+def stimulus(vdd):
+    """stimulus.inc: clock pulses at every edge, commands set 9 ns ahead of their edge."""
+    writes, reads = edges_ns()
+    clock = [(0.0, 0)]
+    for edge in writes + reads:
+        clock += [(edge, 1), (edge + PERIOD_NS / 2, 0)]
+    write_enable = [(0.0, 1), (reads[0] - 9, 0)]
+    read_enable = [(0.0, 0), (reads[0] - 9, 1)]
+    address = [[(0.0, 0)] for _ in range(4)]
+    even, odd = [(0.0, 0)], [(0.0, 0)]
+    for row, edge in enumerate(writes):
+        for bit in range(4):
+            address[bit].append((edge - 9, row >> bit & 1))
+        even.append((edge - 9, word(row) & 1))
+        odd.append((edge - 9, word(row) >> 1 & 1))
+    for row, edge in enumerate(reads):
+        for bit in range(4):
+            address[bit].append((edge - 9, row >> bit & 1))
+    lines = [
+        f"Vclk clk_src 0 {pwl(clock, vdd)}",
+        f"Ven en_src 0 {vdd:g}",
+        f"Vwe we_src 0 {pwl(write_enable, vdd)}",
+        f"Vre re_src 0 {pwl(read_enable, vdd)}",
+        *(f"Vaddr{bit} addr{bit}_src 0 {pwl(address[bit], vdd)}" for bit in range(4)),
+        f"Vd_even d_even_src 0 {pwl(even, vdd)}",
+        f"Vd_odd d_odd_src 0 {pwl(odd, vdd)}",
+        f".csparam tstop={(reads[-1] + PERIOD_NS) * 1e-9:.9g}",
+    ]
+    return "\n".join(lines) + "\n"
 
 
 def build_deck(process, vdd, pdk_root):
@@ -42,65 +107,64 @@ def build_deck(process, vdd, pdk_root):
     if not body or not body[0].startswith("*"):
         raise RetentionError("benches/retention.sp has no title line")
     lib = pathlib.Path(pdk_root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not lib.is_file():
-        raise RetentionError(f"no model library at {lib}")
+    cells = pathlib.Path(pdk_root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+    for path in (lib, cells):
+        if not path.is_file():
+            raise RetentionError(f"no kit file at {path}")
     header = [
         f"* retention at {process}, {vdd} V, {TEMP} C",
         f".lib {lib} {process}",
+        f".include {cells}",
         f".temp {TEMP}",
         f".param vdd={vdd}",
-        ".option method=gear",
-        f".include {ROOT / 'circuits' / 'gc_bitcell.sp'}",
+        ".option method=gear klu",
+        *(f".include {ROOT / 'circuits' / (cell + '.sp')}" for cell in CELLS),
+        f".include {ROOT / 'circuits' / 'mem_core.sp'}",
     ]
     return "\n".join(header + body[1:]) + "\n"
 
 
-def parse_log(text):
-    """Return the retention figures and storage levels found in an ngspice log."""
-    if "ngspice" not in text.lower() and "circuit:" not in text.lower():
-        raise RetentionError("not an ngspice log")
-    figures = {}
-    for name in FIGURES:
-        match = re.search(rf"^{name} = (\S*)\s*$", text, re.M)
-        if match is None:
-            raise RetentionError(f"log has no line for {name}: the run stopped early")
-        value = match.group(1)
-        figures[name] = float(value) if value else None
-    for name in LEVELS:
-        match = re.search(rf"^{name}\s*=\s*(\S+)", text, re.M)
-        if match is None:
-            raise RetentionError(f"log has no measure {name}")
-        figures[name] = float(match.group(1))
-    return figures
+def crossing(holds, values, limit):
+    """First hold where values drop below limit, interpolated in log time; None if never.
+
+    A value already below the limit at the first hold raises RetentionError.
+    """
+    if values[0] < limit:
+        raise RetentionError(f"margin {values[0]:.1f} mV already below {limit:.1f} mV after {holds[0]} us")
+    for index in range(1, len(holds)):
+        if values[index] < limit:
+            earlier, later = values[index - 1], values[index]
+            share = (earlier - limit) / (earlier - later)
+            low, high = math.log(holds[index - 1]), math.log(holds[index])
+            return math.exp(low + share * (high - low))
+    return None
 
 
-def rows_for(process, vdd, figures):
+def worst_by_value(path, vdd):
+    """Per read, the least margin (mV) of the columns holding a 1 and of those holding a 0."""
+    words = [word(row) for row in range(ROWS)]
+    table = margins(path, words, vdd)
+    ones, zeros = [], []
+    for read, stored in enumerate(words):
+        bits = [stored >> column & 1 for column in range(16)]
+        ones.append(1000 * min(table[read][c] for c in range(16) if bits[c]))
+        zeros.append(1000 * min(table[read][c] for c in range(16) if not bits[c]))
+    return ones, zeros
+
+
+def rows_for(process, vdd, ones, zeros):
     rows = []
-    for name, data in FIGURES.items():
-        value = figures[name]
-        if value is not None and value <= 0:
-            raise RetentionError(f"{name} is {value} at {process} {vdd} V")
-        status = "measured" if value is not None else "lower_bound"
-        one = data == "1"
-        # A disturbed 0 that is past its limit within the first cycles never
-        # crosses it later, so the deck finds no crossing at all.
-        if data == "0_disturbed" and value is None and \
-                figures["sn_disturbed_early"] >= figures["sn_fail_zero"]:
-            value, status = FIRST_JUDGED_US, "fails_at_once"
-        written = figures["sn_one_written" if one else "sn_zero_written"]
-        limit = figures["sn_fail_one" if one else "sn_fail_zero"]
-        if (written <= limit) if one else (written >= limit):
-            raise RetentionError(f"a fresh {data[0]} at {process} {vdd} V already misses the read "
-                                 f"limit (SN {written:.3f} V, limit {limit:.3f} V)")
+    for data, values in (("1", ones), ("0", zeros)):
+        found = crossing(HOLDS_US, values, LIMIT_MV)
         rows.append({
             "process": process,
             "vdd": vdd,
             "temp": TEMP,
             "data": data,
-            "retention_us": f"{value if value is not None else HORIZON_US[data]:.4g}",
-            "status": status,
-            "sn_written_v": f"{written:.3f}",
-            "sn_fail_v": f"{limit:.3f}",
+            "retention_us": f"{found if found is not None else HOLDS_US[-1]:.4g}",
+            "status": "measured" if found is not None else "lower_bound",
+            "margin_first_mv": f"{values[0]:.1f}",
+            "margin_last_mv": f"{values[-1]:.1f}",
         })
     return rows
 
@@ -109,39 +173,51 @@ def run_case(process, vdd, workdir, pdk_root):
     folder = pathlib.Path(workdir) / f"{process}_{vdd}"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    (folder / "stimulus.inc").write_text(stimulus(vdd))
     deck = folder / "run.sp"
     deck.write_text(build_deck(process, vdd, pdk_root))
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+    (folder / "run.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise RetentionError(f"ngspice failed at {process} {vdd} V, see {folder / 'run.log'}")
-    return rows_for(process, vdd, parse_log(log))
+    try:
+        ones, zeros = worst_by_value(folder / "retention_rbl.txt", vdd)
+    except MeasureError as error:
+        raise RetentionError(f"{process} {vdd} V: {error}") from None
+    return rows_for(process, vdd, ones, zeros), (process, vdd, ones, zeros)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--workdir", default="/tmp/memory/retention")
-    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--workdir", default="/tmp/rasp-keeper/retention")
+    parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--output", default=str(ROOT / "tools" / "retention.csv"))
+    parser.add_argument("--only", help="one case, as PROCESS:VDD, printed and not written")
     args = parser.parse_args(argv)
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise RetentionError("PDK_ROOT is not set")
 
     cases = [(p, v) for p in PROCESSES for v in SUPPLIES]
+    if args.only:
+        process, _, vdd = args.only.partition(":")
+        cases = [(process, float(vdd))]
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        results = list(pool.map(lambda c: run_case(*c, args.workdir, pdk_root), cases))
+        results = list(pool.map(lambda case: run_case(*case, args.workdir, pdk_root), cases))
 
-    fields = ["process", "vdd", "temp", "data", "retention_us", "status",
-              "sn_written_v", "sn_fail_v"]
+    for _, (process, vdd, ones, zeros) in results:
+        print(f"{process} {vdd} V: margins of the worst 1 (mV) " + " ".join(f"{v:.0f}" for v in ones))
+        print(f"{process} {vdd} V: margins of the worst 0 (mV) " + " ".join(f"{v:.0f}" for v in zeros))
+    if args.only:
+        return 0
+    fields = ["process", "vdd", "temp", "data", "retention_us", "status", "margin_first_mv", "margin_last_mv"]
     with open(args.output, "w", newline="") as handle:
-        handle.write("# generated by tools/retention.py: benches/retention.sp on the kit's "
-                     "sky130.lib.spice sections at 105 C, schematic\n")
+        handle.write("# generated by tools/retention.py (python3 tools/retention.py --jobs 3): transient reads of "
+                     f"mem_core after holds of {HOLDS_US[0]} to {HOLDS_US[-1]} us at 105 C, limit {LIMIT_MV:g} mV, "
+                     "kit sky130.lib.spice sections, schematic\n")
         writer = csv.DictWriter(handle, fieldnames=fields)
         writer.writeheader()
-        for rows in results:
+        for rows, _ in results:
             writer.writerows(rows)
     return 0
 
