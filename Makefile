@@ -9,7 +9,7 @@ TABLE ?= rtl/refresh_table.sv
 RTL := $(filter-out rtl/refresh_table.sv,$(wildcard rtl/*.sv)) $(TABLE)
 COSIM_TOPS := $(patsubst benches/%.sv,$(COSIM)/%.vvp,$(wildcard benches/*_tb.sv))
 
-.PHONY: all cosim table test pytest signoff sim netlists
+.PHONY: all cosim layout table test pytest signoff sim netlists
 
 all: cosim
 
@@ -38,12 +38,19 @@ netlists:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# the whole sign-off; its last line is the verdict, and only SIGNOFF PASS is signed off
-signoff: cosim
-	signoff run signoff/rasp_keeper.toml
+# drawn blocks, from their Magic scripts into build/layout/
+layout:
+	sh layout/build.sh
+
+# the whole sign-off, every configuration in signoff/; the last line of each is its verdict,
+# and only SIGNOFF PASS is signed off
+SIGNOFF_CONFIGS := signoff/rasp_keeper.toml signoff/gc_array.toml signoff/sense_column.toml
+
+signoff: cosim layout
+	status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: cosim pytest signoff
 
 # the whole macro at typical, with its figures
-sim: cosim
+sim: cosim layout
 	signoff sim signoff/rasp_keeper.toml macro --corner tt

@@ -21,6 +21,8 @@ Vrbl_a_meter rbl_a_src rbl_a 0
 Vrbl_b rbl_b_src 0 {vdd}
 Vrbl_b_meter rbl_b_src rbl_b 0
 
+.include ../circuits/gc_bitcell.sp
+
 Xzero wwl wbl_a rwl rbl_a sn_a vdd 0 gc_bitcell
 Xone wwl wbl_b rwl rbl_b sn_b vdd 0 gc_bitcell
 

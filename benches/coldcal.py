@@ -3,7 +3,8 @@
 
 A signoff command bench. The first run is the detector bench at -40 C, whose calibration gives a
 code and an interval. The second is the whole-macro bench at the corner's temperature, with every
-hold set to the interval found cold. Prints bit_errors, cold_code, cold_interval_us and hot_code.
+hold set to the interval found cold. Prints bit_errors, sense_margin_mv (every SAE edge, each after
+a hold of the cold interval), cold_code, cold_interval_us and hot_code.
 """
 
 import os
@@ -16,6 +17,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 
 from bit_errors import MeasureError, checkerboard, count_bit_errors, supply  # noqa: E402
+from macro_post import sae_words  # noqa: E402
+from sense_margin import worst_margin_mv  # noqa: E402
 
 COLD_C = -40
 PERIOD_US = 0.02
@@ -97,10 +100,12 @@ def main():
                             "macro.sp", "macro_tb.vvp", [f"+hold_cycles={cold_cycles}"]))
         hot_code = number(hot, "code", "hot run")
         errors = count_bit_errors(folder / "hot" / "macro_q.txt", checkerboard(), vdd)
+        margin = worst_margin_mv(folder / "hot" / "macro_rbl.txt", sae_words(), vdd, ":")
     except (BenchError, MeasureError, OSError) as error:
         print(f"coldcal: {error}", file=sys.stderr)
         return 1
     print(f"bit_errors = {errors}")
+    print(f"sense_margin_mv = {margin:.2f}")
     print(f"cold_code = {cold_code:g}")
     print(f"cold_interval_us = {cold_cycles * PERIOD_US:.4g}")
     print(f"hot_code = {hot_code:g}")

@@ -1,9 +1,11 @@
 * margin: a word read after the table's longest interval, twice back to back, then a row never written
 * Column 0 holds a 1 through a write device 4.5 sigma leakier than typical, and column 1 a 0
 * through one 4.5 sigma weaker, which leaves the 0 highest. Both shifts are made by alter on
-* the devices' delvto, by 4.5 x 5.856 mV / sqrt(0.42 um x 0.75 um) = 46.9 mV.
+* the devices' delvto, by 4.5 x 5.856 mV / sqrt(0.42 um x 0.75 um) = 46.9 mV. benches/margin.py
+* finds the two devices in the netlist, schematic or extracted, and fills in LEAKY_DEVICE and
+* WEAK_DEVICE.
 
-.param hold_us = 32
+.param hold_us = 17
 
 Vsup vdd 0 {vdd}
 Vcore vdd_core 0 {vdd}
@@ -60,10 +62,10 @@ Xmem clk en addr0 addr1 addr2 addr3 we re 0
 .control
 * the leaky 1 and the high 0
 let shift = 4.5 * 5.856e-3 / sqrt(0.42 * 0.75)
-let leaky = @m.xmem.xarray.xcell_r5_c0.xwrite.msky130_fd_pr__pfet_01v8[delvto] + shift
-let weak = @m.xmem.xarray.xcell_r5_c1.xwrite.msky130_fd_pr__pfet_01v8[delvto] - shift
-alter @m.xmem.xarray.xcell_r5_c0.xwrite.msky130_fd_pr__pfet_01v8[delvto] = leaky
-alter @m.xmem.xarray.xcell_r5_c1.xwrite.msky130_fd_pr__pfet_01v8[delvto] = weak
+let leaky = @LEAKY_DEVICE[delvto] + shift
+let weak = @WEAK_DEVICE[delvto] - shift
+alter @LEAKY_DEVICE[delvto] = leaky
+alter @WEAK_DEVICE[delvto] = weak
 
 tran 1n $&tstop 0 100n
 let missing = 0
@@ -140,8 +142,9 @@ else
   echo "unwritten_rwl_end_ns = $&unwritten_rwl_end_ns"
 end
 
+* A wrong read shows as a negative margin, so the figure stands whenever every measure exists.
 echo "missing_measures = $&missing"
-if missing = 0 & errors = 0
+if missing = 0
   let read_margin_mv = worst * 1e3
   echo "read_margin_mv = $&read_margin_mv"
 end

@@ -30,8 +30,12 @@ Xmem clk en addr0 addr1 addr2 addr3 we re 0
 .save v(xmem.rbl0) v(xmem.rbl1) v(xmem.rbl2) v(xmem.rbl3) v(xmem.rbl4) v(xmem.rbl5) v(xmem.rbl6) v(xmem.rbl7)
 + v(xmem.rbl8) v(xmem.rbl9) v(xmem.rbl10) v(xmem.rbl11) v(xmem.rbl12) v(xmem.rbl13) v(xmem.rbl14) v(xmem.rbl15)
 + v(xmem.xsense0.vref_column) v(xmem.sae)
+* storage node of one 0 a row
++ v(xmem.xarray.sn_r0_c0) v(xmem.xarray.sn_r1_c1) v(xmem.xarray.sn_r2_c0) v(xmem.xarray.sn_r3_c1) v(xmem.xarray.sn_r4_c0) v(xmem.xarray.sn_r5_c1) v(xmem.xarray.sn_r6_c0) v(xmem.xarray.sn_r7_c1)
++ v(xmem.xarray.sn_r8_c0) v(xmem.xarray.sn_r9_c1) v(xmem.xarray.sn_r10_c0) v(xmem.xarray.sn_r11_c1) v(xmem.xarray.sn_r12_c0) v(xmem.xarray.sn_r13_c1) v(xmem.xarray.sn_r14_c0) v(xmem.xarray.sn_r15_c1)
 .control
 tran 1n $&tstop 0 100n
 wrdata retention_rbl.txt v(xmem.rbl0) v(xmem.rbl1) v(xmem.rbl2) v(xmem.rbl3) v(xmem.rbl4) v(xmem.rbl5) v(xmem.rbl6) v(xmem.rbl7) v(xmem.rbl8) v(xmem.rbl9) v(xmem.rbl10) v(xmem.rbl11) v(xmem.rbl12) v(xmem.rbl13) v(xmem.rbl14) v(xmem.rbl15) v(xmem.xsense0.vref_column) v(xmem.sae)
+wrdata retention_sn.txt v(xmem.xarray.sn_r0_c0) v(xmem.xarray.sn_r1_c1) v(xmem.xarray.sn_r2_c0) v(xmem.xarray.sn_r3_c1) v(xmem.xarray.sn_r4_c0) v(xmem.xarray.sn_r5_c1) v(xmem.xarray.sn_r6_c0) v(xmem.xarray.sn_r7_c1) v(xmem.xarray.sn_r8_c0) v(xmem.xarray.sn_r9_c1) v(xmem.xarray.sn_r10_c0) v(xmem.xarray.sn_r11_c1) v(xmem.xarray.sn_r12_c0) v(xmem.xarray.sn_r13_c1) v(xmem.xarray.sn_r14_c0) v(xmem.xarray.sn_r15_c1)
 .endc
 .end

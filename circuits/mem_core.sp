@@ -1,7 +1,5 @@
 * mem_core: gain-cell array with its sense, write, wordline and timing periphery
 
-.include gc_array.sp
-
 .subckt mem_core CLK EN ADDR0 ADDR1 ADDR2 ADDR3 WE RE REF D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 VREF Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VSS
 Xctrl CLK EN WE RE REF ADDR0 ADDR1 ADDR2 ADDR3 SWUNG A0 A1 A2 A3
 + PRE_N GO_READ RWL_EN SAE WWL_EN WBL_EN_D WBL_EN_R WBL_REP VDD VSS ctrl_timing

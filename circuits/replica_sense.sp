@@ -3,7 +3,7 @@
 .subckt replica_sense RBL_REP VREF PRE_N GO SWUNG VDD VSS
 * precharge and column load, as in a sense column
 Xprecharge RBL_REP PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xcolumn_load VSS RBL_REP VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xcolumn_load VSS RBL_REP VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * Extra capacitance, about 0.6 of a column's: when the replica has swung VDD - VREF, a data
 * column reading a 1 of the same age has swung about 1.6 times that, before the comparator

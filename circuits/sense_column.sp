@@ -12,14 +12,16 @@ Xreference_sample VREF_COLUMN PRE_N VREF VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.1
 Xreference_hold VREF_COLUMN VSS sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
 
 * StrongARM latch
-* the input pair has 0.45 um2 of gate each, for an offset sigma near 8 mV
-Xtail TAIL SAE VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xin_bitline X_ZERO RBL TAIL VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xin_reference X_ONE VREF_COLUMN TAIL VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xlatch_n_zero OUT_ZERO OUT_ONE X_ZERO VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xlatch_n_one OUT_ONE OUT_ZERO X_ONE VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xlatch_p_zero OUT_ZERO OUT_ONE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xlatch_p_one OUT_ONE OUT_ZERO VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* Offset sigma near 8 mV over 20 mismatch samples at ff: 1.5 um2 on each input and 1.2 um2 on
+* each cross-coupled device, whose own mismatch the input pair cannot gain away with the inputs
+* this close to VDD. The tail is weak so the input pair integrates longer before the latch regenerates.
+Xtail TAIL SAE VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xin_bitline X_ZERO RBL TAIL VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xin_reference X_ONE VREF_COLUMN TAIL VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xlatch_n_zero OUT_ZERO OUT_ONE X_ZERO VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.4 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xlatch_n_one OUT_ONE OUT_ZERO X_ONE VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.4 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xlatch_p_zero OUT_ZERO OUT_ONE VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.4 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xlatch_p_one OUT_ONE OUT_ZERO VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.4 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xreset_out_zero OUT_ZERO SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xreset_out_one OUT_ONE SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xreset_x_zero X_ZERO SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -113,3 +113,119 @@ in ``signoff/pending``.
      - serious
      - The table takes the shortest retention over 1.62 and 1.98 V.
      - retention runs at both supplies; a coldcal run at ff, 105 C, 1.62 V is not built yet (pending)
+
+Review of the first landing
+---------------------------
+
+The first complete schematic was reviewed by reading its netlists, decks, scripts, data and run
+records (L1 to L10), and the revised plan was read once more (V1 to V5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L1
+     - A stored 1 is read only while its write boost lasts. The replica cells had SN tied to VDD
+       and fired SAE through an inverter long before a real 1, coupled down by RWL, had swung
+       past VREF. At fs every 1 was lost after one hold.
+     - serious
+     - One replica cell a row on that row's wordlines, written to 1 with its row; SAE from a
+       comparator of RBL_REP against VREF (``circuits/replica_sense.sp``), and at the falling CLK
+       edge at the latest; the replica bitline carries about 1.6 columns of capacitance.
+     - margin bench (row read_margin_leaky_cell) at fs and ff; macro bench (rows bit_errors,
+       sense_margin) at every corner
+   * - L2
+     - The table rested on a 1-retention from a DC map of a forced storage node.
+     - serious
+     - Retention of a 1 and of a 0 from transient reads of mem_core after holds, with floating
+       storage nodes, the real RWL edge and the replica's SAE (``tools/retention.py``).
+     - ``tools/retention.csv``; ``tests/test_make_table.py`` checks that an fs die whose 1 fails
+       first never gets more than its own retention over the safety factor
+   * - L3
+     - Mismatch samples overwrote one another in the table, and its window of one code covered
+       neither the search error nor the flip sigma.
+     - serious
+     - Each sample is a die; the window is the measured search error plus three sigma of the flip,
+       both taken from data (``tools/search_error.csv``, the study's samples).
+     - ``tests/test_make_table.py``: two differing samples of one process, the window in both
+       directions, the worst picked in either order
+   * - L4
+     - The detector's 40 samples read 13 to 17 against a spread of 1 LSB.
+     - serious
+     - Matched area on the groups that set the flip point, from a sensitivity run
+       (``doc/detector.md``).
+     - detector bench, 40 samples (rows detector_mismatch_high and _low)
+   * - L5
+     - A code rising with temperature would break the cold-calibration argument.
+     - moderate
+     - The code must fall as the die warms, at every process.
+     - ``tests/test_detector_study.py`` on the study's CSV
+   * - L6
+     - What the code measures was not stated.
+     - moderate
+     - ``doc/detector.md`` states it, with a run whose every pfet threshold is shifted alike.
+     - the recorded run in ``doc/detector.md``
+   * - L7
+     - The sense margin left out the latch offset, and coldcal printed no margin.
+     - moderate
+     - A 40-sample offset run of one sense column at ff; the retention limit and the read-margin
+       row take 50 mV plus the mean offset plus three sigma; coldcal prints its margin. The first
+       column's sigma was 38.7 mV, and the latch was resized (``doc/notes/sense-offset.md``).
+     - sense_offset bench, 40 samples (row sense_offset_sigma); coldcal at ff
+   * - L8
+     - Benches passed silently or measured short: access timed mem_core's pins, loop kept an old
+       measure, no bench ramped VDD with DET_EN high, the long lines had no wire load.
+     - moderate
+     - access times the macro's own pins and prints only when every measure exists and every
+       read was right; loop fails a failed measure; startup adds a supply ramp; SAE, PRE_N, the
+       WBL enables and the latch nodes carry estimated wire loads.
+     - the benches themselves
+   * - L9
+     - The whole-macro bench took 81 to 93 minutes a corner because XSPICE forces trtol to 1.
+     - serious
+     - ``set xtrtol=7`` in the whole-macro deck, with the latch nodes given wire capacitance,
+       checked against a trtol = 1 run.
+     - ``doc/runs.md``: the two tt runs side by side, and each bench's time in the CI run
+   * - L10
+     - The pending list lacked several open cases.
+     - moderate
+     - Every open case is named.
+     - ``signoff/pending``
+   * - V1
+     - A replica written on every access is fresher than the data it times; a read of a word
+       never written never fires SAE.
+     - serious
+     - The replica cell of each row is written only with its row; SAE at the falling CLK edge at
+       the latest, and RWL_EN ends with SAE.
+     - margin bench: two reads back to back after the longest interval, and a read of a row
+       never written whose replica starts at 0 V
+   * - V2
+     - The table sampled three temperatures, so a die calibrated between them could read an
+       uncovered code.
+     - serious
+     - Each die enters over its whole code span; the study adds -10 and 60 C.
+     - ``tests/test_make_table.py``: the table built without -10 and 60 C holds at those points
+   * - V3
+     - The mismatch arithmetic of the detector did not close.
+     - serious
+     - LSB near 0.7 corner step, total sigma at most 0.2 LSB, area apportioned by sensitivity.
+     - detector bench, 40 samples; ``doc/detector.md``
+   * - V4
+     - Six whole-macro runs at 30 minutes do not fit CI on 2 cores.
+     - serious
+     - The whole-macro bench near 20 minutes a corner; crossings are make targets; the replica
+       fault aims at the short margin bench.
+     - each bench's time in ``doc/runs.md``
+   * - V5
+     - Checks that met the words only: a table test built by the same rule, a read after a few
+       microseconds, a replica column left schematic.
+     - serious
+     - Table tested at temperatures it was not made from; the margin case holds the longest
+       interval with the write devices at 4.5 sigma; the replica column is part of the drawn
+       array.
+     - ``tests/test_make_table.py``; margin bench; the gc_array configuration

@@ -15,40 +15,40 @@ module refresh_table (
 );
 
   always_comb begin
-    interval = 16'd1036;
+    interval = 16'd485;
     case (code)
-      5'd0: interval = 16'd1036;  // 66.67 us, read by no die, shortest of all
-      5'd1: interval = 16'd1036;  // 66.67 us, read by no die, shortest of all
-      5'd2: interval = 16'd1036;  // 66.67 us, read by no die, shortest of all
-      5'd3: interval = 16'd1036;  // 66.67 us, sf/nom
-      5'd4: interval = 16'd1036;  // 66.67 us, sf/nom
-      5'd5: interval = 16'd1036;  // 66.67 us, sf/nom
-      5'd6: interval = 16'd1036;  // 66.67 us, sf/nom
-      5'd7: interval = 16'd1036;  // 66.67 us, sf/nom
-      5'd8: interval = 16'd1036;  // 66.67 us, sf/nom
-      5'd9: interval = 16'd1036;  // 66.67 us, sf/nom
-      5'd10: interval = 16'd1036;  // 66.67 us, sf/nom
-      5'd11: interval = 16'd1036;  // 66.67 us, sf/nom
-      5'd12: interval = 16'd1036;  // 66.67 us, sf/nom
-      5'd13: interval = 16'd1036;  // 66.67 us, sf/nom
-      5'd14: interval = 16'd1036;  // 66.67 us, sf/nom
-      5'd15: interval = 16'd1036;  // 66.67 us, sf/nom
-      5'd16: interval = 16'd1036;  // 66.67 us, sf/nom
-      5'd17: interval = 16'd1036;  // 66.67 us, sf/nom
-      5'd18: interval = 16'd1058;  // 68.13 us, ff/low to sf/nom at 0.93
-      5'd19: interval = 16'd1081;  // 69.61 us, ff/low to sf/nom at 0.87
-      5'd20: interval = 16'd1105;  // 71.13 us, ff/low to sf/nom at 0.80
-      5'd21: interval = 16'd1129;  // 72.69 us, ff/low to sf/nom at 0.73
-      5'd22: interval = 16'd1154;  // 74.27 us, ff/low to sf/nom at 0.67
-      5'd23: interval = 16'd1179;  // 75.89 us, ff/low to sf/nom at 0.60
-      5'd24: interval = 16'd1205;  // 77.55 us, ff/low to sf/nom at 0.53
-      5'd25: interval = 16'd1231;  // 79.25 us, ff/low to sf/nom at 0.47
-      5'd26: interval = 16'd1258;  // 80.98 us, ff/low to sf/nom at 0.40
-      5'd27: interval = 16'd1285;  // 82.74 us, ff/low to sf/nom at 0.33
-      5'd28: interval = 16'd1314;  // 84.55 us, ff/low to sf/nom at 0.27
-      5'd29: interval = 16'd1342;  // 86.4 us, ff/low to sf/nom at 0.20
-      5'd30: interval = 16'd1372;  // 88.28 us, ff/low to sf/nom at 0.13
-      5'd31: interval = 16'd1402;  // 90.21 us, ff/low to sf/nom at 0.07
+      5'd0: interval = 16'd485;  // 31.26 us, read by no die, shortest of all
+      5'd1: interval = 16'd485;  // 31.26 us, read by no die, shortest of all
+      5'd2: interval = 16'd485;  // 31.26 us, read by no die, shortest of all
+      5'd3: interval = 16'd485;  // 31.26 us, sf/nom
+      5'd4: interval = 16'd485;  // 31.26 us, sf/nom
+      5'd5: interval = 16'd485;  // 31.26 us, sf/nom
+      5'd6: interval = 16'd485;  // 31.26 us, sf/nom
+      5'd7: interval = 16'd485;  // 31.26 us, sf/nom
+      5'd8: interval = 16'd485;  // 31.26 us, sf/nom
+      5'd9: interval = 16'd485;  // 31.26 us, sf/nom
+      5'd10: interval = 16'd485;  // 31.26 us, sf/nom
+      5'd11: interval = 16'd485;  // 31.26 us, sf/nom
+      5'd12: interval = 16'd485;  // 31.26 us, sf/nom
+      5'd13: interval = 16'd485;  // 31.26 us, sf/nom
+      5'd14: interval = 16'd485;  // 31.26 us, sf/nom
+      5'd15: interval = 16'd485;  // 31.26 us, sf/nom
+      5'd16: interval = 16'd485;  // 31.26 us, sf/nom
+      5'd17: interval = 16'd485;  // 31.26 us, sf/nom
+      5'd18: interval = 16'd504;  // 32.49 us, ff/low to sf/nom at 0.93
+      5'd19: interval = 16'd524;  // 33.77 us, ff/low to sf/nom at 0.87
+      5'd20: interval = 16'd545;  // 35.09 us, ff/low to sf/nom at 0.80
+      5'd21: interval = 16'd566;  // 36.47 us, ff/low to sf/nom at 0.73
+      5'd22: interval = 16'd589;  // 37.9 us, ff/low to sf/nom at 0.67
+      5'd23: interval = 16'd612;  // 39.39 us, ff/low to sf/nom at 0.60
+      5'd24: interval = 16'd636;  // 40.94 us, ff/low to sf/nom at 0.53
+      5'd25: interval = 16'd661;  // 42.55 us, ff/low to sf/nom at 0.47
+      5'd26: interval = 16'd687;  // 44.22 us, ff/low to sf/nom at 0.40
+      5'd27: interval = 16'd714;  // 45.96 us, ff/low to sf/nom at 0.33
+      5'd28: interval = 16'd742;  // 47.77 us, ff/low to sf/nom at 0.27
+      5'd29: interval = 16'd771;  // 49.64 us, ff/low to sf/nom at 0.20
+      5'd30: interval = 16'd801;  // 51.6 us, ff/low to sf/nom at 0.13
+      5'd31: interval = 16'd833;  // 53.62 us, ff/low to sf/nom at 0.07
     endcase
   end
 

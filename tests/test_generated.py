@@ -43,3 +43,17 @@ def test_refresh_table(tmp_path):
     committed = (ROOT / "rtl" / "refresh_table.sv").read_text()
     # the command line in the header names the output path
     assert out.read_text().replace(str(out), "rtl/refresh_table.sv") == committed
+
+
+def test_margin_bench_holds_the_longest_interval():
+    import re
+
+    table = (ROOT / "rtl" / "refresh_table.sv").read_text()
+    cycles = [int(value) for value in re.findall(r"5'd\d+: interval = 16'd(\d+);", table)]
+    assert len(cycles) == 32
+    deck = (ROOT / "benches" / "margin.sp").read_text()
+    found = re.findall(r"(?m)^\.param hold_us = ([0-9.]+)\s*$", deck)
+    assert len(found) == 1
+    longest_us = max(cycles) / 50.0
+    # the bench holds at least the longest interval, rounded up to the next microsecond
+    assert longest_us <= float(found[0]) < longest_us + 1

@@ -1,96 +1,85 @@
+import math
 import sys
 from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
 
 import retention  # noqa: E402
 
-LOG = """Circuit: * retention at tt, 1.62 V, 105 C
-sn_fail_one         =  1.504305e+00
-sn_fail_zero        =  1.251197e+00
-sn_one_written      =  1.947644e+00
-sn_zero_written     =  9.346400e-01
-sn_disturbed_early  =  9.500000e-01
-retention_one_us = 
-retention_zero_us = 116.376
-retention_zero_disturbed_us = 87.5
-"""
+HOLDS = (2, 5, 10, 20)
 
 
-def test_parse_known_values():
-    figures = retention.parse_log(LOG)
-    assert figures["retention_zero_us"] == pytest.approx(116.376)
-    assert figures["retention_zero_disturbed_us"] == pytest.approx(87.5)
-    assert figures["retention_one_us"] is None
-    assert figures["sn_fail_zero"] == pytest.approx(1.251197)
-    assert figures["sn_zero_written"] == pytest.approx(0.93464)
+def test_crossing_interpolates_in_log_time():
+    # halfway in margin between 5 and 10 us lands at their geometric mean
+    found = retention.crossing(HOLDS, [200, 150, 50, 0], 100)
+    assert found == pytest.approx(math.sqrt(5 * 10), rel=1e-9)
 
 
-def test_rows_keep_data_and_levels_apart():
-    rows = retention.rows_for("tt", 1.62, retention.parse_log(LOG))
+def test_crossing_at_the_first_read_that_drops_below():
+    # a later recovery above the limit does not move the crossing
+    assert retention.crossing(HOLDS, [200, 120, 80, 150], 100) == pytest.approx(
+        math.exp(math.log(5) + 0.5 * (math.log(10) - math.log(5))))
+
+
+def test_crossing_never_reached_is_none():
+    assert retention.crossing(HOLDS, [200, 190, 180, 170], 100) is None
+
+
+def test_crossing_below_limit_at_first_read_fails():
+    with pytest.raises(retention.RetentionError, match="already below"):
+        retention.crossing(HOLDS, [90, 80, 70, 60], 100)
+
+
+def test_rows_pick_each_value_on_its_own():
+    rows = retention.rows_for("fs", 1.62, [300, 290, 280, 270], [200, 150, 50, 0], disturbed=0.5, holds=HOLDS)
     by_data = {row["data"]: row for row in rows}
-    assert by_data["0"]["retention_us"] == "116.4"
-    assert by_data["0_disturbed"]["retention_us"] == "87.5"
     assert by_data["1"]["status"] == "lower_bound"
-    assert by_data["1"]["retention_us"] == "2000"
+    assert by_data["1"]["retention_us"] == "20"
     assert by_data["0"]["status"] == "measured"
-    assert by_data["1"]["sn_written_v"] == "1.948"
-    assert by_data["0"]["sn_written_v"] == "0.935"
-    assert by_data["1"]["sn_fail_v"] == "1.504"
+    zero = float(by_data["0"]["retention_us"])
+    assert float(by_data["0_disturbed"]["retention_us"]) == pytest.approx(zero * 0.5, rel=1e-3)
+    # swapping the data values swaps the results
+    swapped = {row["data"]: row for row in retention.rows_for("fs", 1.62, [200, 150, 50, 0], [300, 290, 280, 270],
+                                                              holds=HOLDS)}
+    assert swapped["1"]["status"] == "measured" and swapped["0"]["status"] == "lower_bound"
 
 
-def test_missing_figure_fails():
-    with pytest.raises(retention.RetentionError, match="retention_zero_disturbed_us"):
-        retention.parse_log(LOG.replace("retention_zero_disturbed_us = 87.5\n", ""))
+def test_storage_level_interpolates_between_reads():
+    level = retention.storage_level(HOLDS, [1.0, 1.1, 1.2, 1.4], math.sqrt(5 * 10))
+    assert level == pytest.approx(1.15, abs=1e-9)
+    assert retention.storage_level(HOLDS, [1.0, 1.1, 1.2, 1.4], 50) == pytest.approx(1.4)
 
 
-def test_garbled_log_fails():
-    with pytest.raises(retention.RetentionError, match="not an ngspice log"):
-        retention.parse_log("\x00\x17 binary junk")
+def test_stimulus_times_only_rise():
+    for line in retention.stimulus(1.62).splitlines():
+        if "pwl(" not in line:
+            continue
+        body = line[line.index("pwl(") + 4:line.rindex(")")].split()
+        times = [float(word.rstrip("n")) for word in body[0::2]]
+        assert all(later > earlier for earlier, later in zip(times, times[1:])), line.split()[0]
 
 
-def test_garbled_number_fails():
-    with pytest.raises(ValueError):
-        retention.parse_log(LOG.replace("116.376", "11x6"))
+def test_one_read_a_row_after_its_hold():
+    writes, reads = retention.edges_ns()
+    assert len(writes) == len(reads) == retention.ROWS
+    assert reads[0] - writes[-1] == pytest.approx(retention.PERIOD_NS + 1000 * retention.HOLDS_US[0])
+    assert reads[-1] - reads[-2] == pytest.approx(1000 * (retention.HOLDS_US[-1] - retention.HOLDS_US[-2]))
 
 
-def test_negative_retention_fails():
-    figures = retention.parse_log(LOG.replace("116.376", "-3"))
-    with pytest.raises(retention.RetentionError, match="retention_zero_us"):
-        retention.rows_for("tt", 1.62, figures)
+def test_checkerboard_words():
+    assert [retention.word(row) for row in range(4)] == [0xAAAA, 0x5555, 0xAAAA, 0x5555]
 
 
 def test_wrong_kit_root_fails(tmp_path):
-    with pytest.raises(retention.RetentionError, match="no model library"):
+    with pytest.raises(retention.RetentionError, match="no kit file"):
         retention.build_deck("tt", 1.62, tmp_path / "nokit")
 
 
-def test_fresh_zero_past_its_limit_fails():
-    figures = retention.parse_log(LOG.replace("9.346400e-01", "1.300000e+00"))
-    with pytest.raises(retention.RetentionError, match="fresh 0"):
-        retention.rows_for("tt", 1.62, figures)
-
-
-def test_fresh_one_past_its_limit_fails():
-    figures = retention.parse_log(LOG.replace("1.947644e+00", "1.400000e+00"))
-    with pytest.raises(retention.RetentionError, match="fresh 1"):
-        retention.rows_for("tt", 1.62, figures)
-
-
-def test_disturbed_zero_past_its_limit_at_once():
-    text = LOG.replace("retention_zero_disturbed_us = 87.5", "retention_zero_disturbed_us = ")
-    text = text.replace("9.500000e-01", "1.260000e+00")
-    rows = retention.rows_for("tt", 1.62, retention.parse_log(text))
-    disturbed = [row for row in rows if row["data"] == "0_disturbed"][0]
-    assert disturbed["status"] == "fails_at_once"
-    assert disturbed["retention_us"] == "0.02"
-
-
-def test_disturbed_zero_below_its_limit_is_a_lower_bound():
-    text = LOG.replace("retention_zero_disturbed_us = 87.5", "retention_zero_disturbed_us = ")
-    rows = retention.rows_for("tt", 1.62, retention.parse_log(text))
-    disturbed = [row for row in rows if row["data"] == "0_disturbed"][0]
-    assert disturbed["status"] == "lower_bound"
-    assert disturbed["retention_us"] == "300"
+def test_missing_waveform_fails(tmp_path):
+    with pytest.raises(retention.MeasureError):
+        retention.worst_by_value(tmp_path / "retention_rbl.txt", 1.62)
+    with pytest.raises(retention.MeasureError):
+        retention.zero_levels(tmp_path / "retention_sn.txt")

@@ -71,9 +71,11 @@ release with INTERVAL[15:0], the refresh interval in clock cycles. DET_EN then f
 the whole detector off and clamps its loop at zero. The memory clock stays gated until CAL_DONE.
 
 The host refreshes every word once per INTERVAL with REF commands (16 cycles a sweep). A read
-pulls the addressed RWL low, and a replica column that reads as a fresh 1 fires the sense
-latches once a 1 has swung far enough below VREF. Writes and the write-back of a refresh are
-self-timed from the rising clock edge, so WWL and WBL are released whatever CLK does next.
+pulls the addressed RWL low. Each row has its own replica cell, written to 1 with every write and
+refresh of that row, so it ages with the word it times. A comparator fires the sense latches when
+the replica bitline, which carries about 1.6 times a column's capacitance, crosses VREF, and the
+falling CLK edge fires them at the latest. Writes and the write-back of a refresh are self-timed
+from the rising clock edge, so WWL and WBL are released whatever CLK does next.
 
 | Port | Direction | Function |
 |---|---|---|

@@ -71,18 +71,27 @@ The read bitlines are precharged to VDD while idle, and every idle RWL sits at V
 so no read device conducts. A read runs like this:
 
 1. The clock edge sets the START flop and the decoded address settles.
-2. PRE_N rises (precharge off), and RWL_EN pulls the selected RWL and the replica
-   wordline to 0 V.
-3. Each RBL holding a 1 falls quickly. The replica column has two cells holding
-   a 1 (SN tied to VDD) on one bitline, so RBL_REP falls at least twice as fast
-   as a column reading a 1. Its other 14 cells hold 0 and only load the bitline.
-4. When RBL_REP crosses the threshold of a kit inverter, SENSED is set and held,
-   RWL_EN falls and SAE rises. Ending RWL here saves bitline charge.
+2. PRE_N rises (precharge off), GO_READ turns on the replica comparator, and RWL_EN
+   pulls the selected RWL to 0 V. That RWL also reads the row's own replica cell.
+3. Each RBL holding a 1 falls. RBL_REP falls with the replica cell's current, and
+   since the replica bitline carries about 1.6 times a column's capacitance it falls
+   more slowly than a data column reading a 1 of the same age.
+4. When RBL_REP crosses VREF, the comparator in replica_sense raises SWUNG. SENSED is
+   set and held, RWL_EN falls and SAE rises. If the replica never swings (a row never
+   written, or held past its retention), the falling CLK edge sets SENSED instead.
 5. Each StrongARM latch compares RBL with its own sampled copy of VREF. OUT_ONE
    falls for RBL below the reference and sets the SR latch, so Q goes high for a
    stored 1.
 6. For a plain read the sequence then clears START, which restores the precharge
-   and drops SAE. The SR latch keeps Q.
+   and drops SAE and GO_READ. The SR latch keeps Q.
+
+The replica column has one cell a row, on that row's WWL and RWL. Its write bitline
+WBL_REP is driven high for the write window of every write and refresh, so each
+replica cell holds a 1 exactly as old as the word beside it, with the same storage
+node, the same coupling from RWL and the same leakage. A stored 1 that has lost its
+write boost, or that RWL has coupled down, therefore slows the replica as much as
+the data, and SAE waits for it. We do not time SAE with an inverter on RBL_REP,
+because its trip point moves with the corner.
 
 Before the read, each column's reference pfet (gated by PRE_N) has copied VREF
 onto a 15.7 fF MIM capacitor. While the latch fires both inputs float and take a
@@ -106,112 +115,103 @@ cycles make one sweep.
 
 ## Timing
 
-From the rising clock edge at the CLK pin (VDD/2) to the event, schematic, from
-`signoff sim signoff/rasp_keeper.toml access --corner X` on benches/access.sp:
+From the rising clock edge at the macro's CLK pin (VDD/2) to the event, from
+`signoff sim signoff/rasp_keeper.toml access --corner ss` on benches/access.sp, which drives the
+analog top rasp_keeper through kit buffers, so the input buffers and the clock gate are in the
+path. The array and the sense columns are extracted (build/layout/), the rest is schematic.
 
-| Event | tt | ss | ff | sf | fs |
-|---|---|---|---|---|---|
-| Q valid after a read (VDD/2) | 1.42 ns | 2.29 ns | 1.14 ns | 1.94 ns | 1.84 ns |
-| SAE in a refresh | 1.30 ns | 2.10 ns | 1.03 ns | 1.79 ns | 1.62 ns |
-| WWL back at VDD after a write | 3.95 ns | 3.77 ns | 2.93 ns | 6.22 ns | 4.73 ns |
-| WBL back to 0 V after a write (10% of VDD) | 4.22 ns | 4.19 ns | 3.15 ns | 6.59 ns | 5.16 ns |
-| WWL back at VDD after a refresh | 5.12 ns | 5.73 ns | 3.86 ns | 7.82 ns | 6.21 ns |
-| WBL back to 0 V after a refresh | 5.36 ns | 6.09 ns | 4.06 ns | 8.06 ns | 6.60 ns |
+| Event | ss, 1.62 V, -40 C |
+|---|---|
+| Q valid after a read of a 0 (VDD/2 at the Q pin) | 5.64 ns |
+| SAE in a refresh | 3.99 ns |
+| WWL back at VDD after a write | 4.50 ns |
+| WBL back to 0 V after a write (10% of VDD) | 5.04 ns |
+| WWL back at VDD after a refresh | 7.64 ns |
+| WBL back to 0 V after a refresh | 8.13 ns |
 
-The corners are those of signoff/corners.toml (tt 1.8 V 27 C, ss 1.62 V -40 C, ff
-1.98 V 105 C, sf 1.62 V -40 C, fs 1.62 V 105 C). Q after a refresh is valid a few
-hundred ps after its SAE, as after a read. Every access is over inside the 10 ns
-high phase of a 50 MHz clock. The D latches reopen when CLK falls, so CLK must stay
-high until WBL has returned, which a 50% duty cycle at 50 MHz gives. The sequence
-needs about 4 ns after its end for the delay chain to drain, which is also inside
-the cycle.
+A fresh 1 swings about 1.2 V by SAE at ss, because the comparator and the SAE buffer take
+about a nanosecond after RBL_REP crosses VREF, while a boosted 1 falls fast when cold. A fresh 0
+swung 92 mV there, which leaves it 110 mV of margin. The D latches reopen when CLK falls, so CLK
+must stay high until WBL has returned after a write, which a 50% duty cycle at 50 MHz gives. A
+read whose replica has not crossed VREF by the falling edge is sensed at that edge.
 
 ## Read window
 
-With S the swing of a fresh 1 at SAE, r the ratio of a 1's read current to a 0's,
-and d the fraction of its swing that a decayed 1 keeps, VREF's offset V from VDD
-must satisfy S/r + 50 mV < V < S d - 50 mV.
+The replica cell of the row being read holds a 1 exactly as old as the word's 1s, so a data 1
+and the replica draw the same current. The replica bitline has about 1.6 times a column's
+capacitance, so when it crosses VREF a data 1 has swung about 1.6 times VDD - VREF, and the
+delay from the crossing to SAE adds to both. A 0 swings by the same time in the ratio of its read
+current to a 1's. Retention therefore ends when a 0 has risen far enough, or a 1 has sunk far
+enough, that its column no longer clears the sampled reference by the limit below at SAE.
 
-| Corner | S, fresh 1 | fresh 0 | margin of the 1 | margin of the 0 |
+The limit is 50 mV plus the latch's mean offset plus three times its sigma. The sense_offset bench
+steps RBL past the sampled reference in 5 mV steps and finds where Q turns over. Over 40
+mismatch samples at ff (`signoff sim signoff/rasp_keeper.toml sense_offset --corner ff
+--samples 40`, schematic) the offset had a mean of -10.0 mV and a sigma of 8.99 mV, so the limit
+is taken as 50 + 10 + 3 x 10 = 90 mV. The first latch had a sigma of 38.7 mV
+(doc/notes/sense-offset.md).
+
+The margin bench holds one word for the table's longest interval at 105 C with one 1 cell's write
+device 4.5 sigma leakier than typical and one 0 cell's 4.5 sigma weaker, then reads it twice
+back to back and reads a row that was never written, whose replica starts at 0 V. Its row,
+read_margin_leaky_cell, asks for 90 mV at fs and ff.
+
+| Run | Corner | Worst margin, first read | Second read | Row never written |
 |---|---|---|---|---|
-| tt | 537 mV | -3 mV | 337 mV | 200 mV |
-| ss | 766 mV | -14 mV | 566 mV | 200 mV |
-| ff | 420 mV | 45 mV | 220 mV | 155 mV |
-| sf | 887 mV | 16 mV | 687 mV | 184 mV |
-| fs | 252 mV | -30 mV | 52 mV | 200 mV |
+| `signoff sim ... margin --corner fs`, schematic | fs, 1.62 V, 105 C | 168.3 mV | 176.4 mV | SAE at 10.51 ns, RWL back at 10.88 ns |
+| `signoff sim ... margin --corner ff`, schematic | ff, 1.98 V, 105 C | 121.8 mV | 136.8 mV | SAE at 10.33 ns, RWL back at 10.53 ns |
+| `signoff sim ... margin --corner fs`, array and columns extracted | fs, 1.62 V, 105 C | 167.1 mV | 175.5 mV | SAE at 10.58 ns, RWL back at 10.84 ns |
 
-These are from the same access runs: the swing of RBL when SAE crosses VDD/2, with
-V = 200 mV. A negative swing is the latch's kickback and counts as zero. The
-bitcell bench gives r = 19.5 at sf, 1.62 V, -40 C (doc/bitcell_read.md), and the
-fresh 0 swings show r of 9 or more at ff. With S = 252 mV at fs, V must lie between
-about 63 mV and 200 mV, so fs has no room for a 1 to decay. In practice a 1 does
-not decay: the well junction of the write device holds it at or above VDD. The
-1 is also coupled 0.7 to 1 V down when RWL falls, which is why real 1s swing much
-less than the replica cells (doc/notes/fs-read-swing.md). Retention therefore ends
-when a 0 has risen far enough to swing 150 mV at SAE.
+These were held for 32 us. The row never written is sensed at the falling clock edge, 10 ns after
+the rising one.
 
-tools/retention.py turns that into a storage node level for each corner and
-simulates the hold at 105 C. It maps storage node level to swing through the read
-current of a cell with its SN forced. A forced node misses the coupling of RWL
-falling, so the mapping is scaled to the one fresh 0 swing that the access bench
-could resolve (45 mV at ff, 1.98 V): a cell held at VDD counts as 320 mV of swing,
-and a 0 fails once its current reaches 0.47 of that cell's. Its results are in
-tools/retention.csv (schematic):
+## Retention
 
-| Process | 0 at 1.62 V | 0 at 1.62 V, WBL pulsed | 0 at 1.98 V | 0 at 1.98 V, WBL pulsed |
-|---|---|---|---|---|
-| tt | 106 us | 93.5 us | 140 us | 124 us |
-| ss | 106 us | 93.5 us | 142 us | 126 us |
-| ff | 106 us | 92.2 us | 137 us | 121 us |
-| sf | 78.3 us | 66.7 us | 117 us | 101 us |
-| fs | 132 us | 115 us | 161 us | 142 us |
+`python3 tools/retention.py --jobs 3` writes tools/retention.csv. For every process at 105 C and
+both supply ends it writes a checkerboard into all 16 rows of mem_core, stops the clock, and reads
+row k once after a hold of 2 to 300 us. Every read is a real one, with floating storage nodes, the
+row driver's RWL edge and SAE from the row's own replica. The worst margin of the 1s and of the
+0s at each read gives the retention of each value where it crosses 90 mV, interpolated in log
+time. A second run holds two single cells at 0, one with its WBL idle and one with its WBL pulsed
+to VDD for 5 ns of every 20 ns cycle, as writes of 1s to another row do, and scales the 0's
+retention by the ratio of their rise times (row 0_disturbed).
 
-"WBL pulsed" means that writes to another row drive the cell's WBL to VDD for the
-write window of every 20 ns cycle. A 1 did not fail within the 2 ms simulated. The
-leak is mostly the write device's drain junction into its well, which is why the
-processes differ so little, and the slow write pfet at sf leaves the highest 0.
-The mapping rests on one calibration point. With the unscaled replica swing
-(550 mV) the same runs gave 6.3 us at sf and 1.62 V (doc/notes/sf-zero-retention.md),
-so a transient read in benches/retention.sp is the next thing to add.
+RETENTION_TABLE
 
 ## Power
 
-From the tt run above (schematic, mem_core's own supply):
-
-| Figure | Value | Limit |
-|---|---|---|
-| Refresh sweep energy (one refresh cycle, times 16) | 68.2 pJ | 100 pJ |
-| Supply current with CLK stopped low | 0.045 uA | 0.25 uA |
-
-The same bench gives 89.8 pJ and 0.12 uA at ff, 105 C.
+POWER_TABLE
 
 ## Sizes
 
 | Device | W/L (um) | Reason |
 |---|---|---|
-| write pfet | 0.42/0.75 | threshold sigma near 11 mV, copied by the detector |
-| read nfet | 0.42/0.5 | storage node gate, about 40 uA for a fresh 1 |
+| write pfet | 0.42/0.75 | threshold sigma near 10.4 mV, copied by the detector |
+| read nfet | 0.42/0.5 | storage node gate, tens of uA for a fresh 1 |
 | RWL pull-down (two in series) | 6/0.15 | carries up to 16 read currents with about 0.1 V of drop |
 | WWL pull-down (two in series) | 2/0.15 | 16 write gates and wire |
-| StrongARM input pair | 1.5/0.3 | 0.45 um2 each, offset sigma near 8 mV |
-| StrongARM tail | 2/0.15 | |
+| StrongARM input pair | 3/0.5 | 1.5 um2 each |
+| StrongARM cross-coupled pairs | 3/0.4 | 1.2 um2 each; with the input pair, offset sigma 9 mV |
+| StrongARM tail | 1/0.3 | weak, so the input pair integrates before regeneration |
 | RBL precharge, reference sample | 1/0.15 | |
 | VREF decoupling | 20 x 25 MIM, 1 pF | 16 latches firing together |
 | column reference hold | 2.8 x 2.8 MIM, 15.7 fF | close to the RBL capacitance |
+| replica bitline extra load | 2.2 x 2.2 MIM | about 0.6 of a column's capacitance |
+| replica comparator pair | 1/0.3 nfet, 0.42/2 tail | about 20 uA while GO_READ is high |
+| replica comparator mirror and second stage | pfet_01v8_lvt 1/0.35, 2/0.35 | headroom at ss (doc/notes/replica-comparator-headroom.md) |
 
-Wire loads are estimated capacitors: 10 fF on each RBL, WBL and the replica
-bitline, 12 fF on each RWL and WWL.
+In the schematic the wire loads are estimated capacitors: 10 fF on each RBL, WBL and the
+replica bitlines, 12 fF on each RWL and WWL, 20 fF on SAE and PRE_N, 16 fF on each WBL enable
+and 0.5 to 1 fF on the latch nodes. The array and the sense columns are drawn
+(doc/layout.md), and every bench that reads the memory simulates them as extracted.
 
 ## Simulation
 
-mem_core has 2,002 transistors: 544 in the array, 21 in each sense column,
-28 in each write driver, 236 in wl_driver and 438 in ctrl_timing. That is above
-the 1,500 we aimed at. The input flops, the D latches and the delay chain are most
-of the excess.
-
-Decks that read the memory must set `.option klu trtol=1`. The StrongARM decides
-within tens of ps, and with the default trtol the simulator took that in one 50 ps
-step and got the wrong answer at ss (doc/notes/latch-timestep.md). With these
-options benches/access.sp (six cycles and 70 ns of idle) takes about 1.5 minutes at
-tt and 3 minutes at ss on one thread, so 200 active cycles of the whole macro would
-take well over the 20 minutes planned for it.
+mem_core has 2,016 transistors: 544 in the array and its replica column, 21 in each sense
+column, 28 in each write driver, 224 in wl_driver, 450 in ctrl_timing and 14 in replica_sense.
+The count did not come down toward the 1,500 we aimed at. The run time did, because the
+whole-macro deck now sets `set xtrtol=7`. ngspice otherwise cuts trtol to 1 for the whole
+transient as soon as a d_cosim or bridge device is in the deck. Decks without XSPICE devices that
+read the memory still set `.option trtol=1`, because the StrongARM decides within tens of
+picoseconds (doc/notes/latch-timestep.md). The comparison of one tt run under each setting is in
+doc/runs.md.

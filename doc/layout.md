@@ -1,0 +1,191 @@
+# Layout
+
+Two blocks are drawn: the cell array with its replica column (gc_array) and one sense column
+(sense_column). Each is a Magic Tcl script in layout/ that places the kit's device generators and
+paints the wiring, and `sh layout/build.sh` runs them into build/layout/, where each block's GDS
+sits beside a copy of its schematic without the estimated wire loads (see below). Each block has a
+configuration of kind analog of its own, signoff/gc_array.toml and signoff/sense_column.toml, which
+checks DRC, LVS and one row on the extracted netlist at the five corners of signoff/corners.toml.
+
+```
+sh layout/build.sh                                            # both GDS files and schematic copies
+signoff run signoff/gc_array.toml -j 2 --out /tmp/layout-runs/gc_array
+signoff run signoff/sense_column.toml -j 2 --out /tmp/layout-runs/sense_column
+$PYTHON_EXE layout/picture.py gc_array doc/gc_array.png      # the pictures below
+```
+
+## Array
+
+![gc_array](gc_array.png)
+
+The bitcell is 1.22 um wide and 2.58 um tall. Both devices are painted directly, because the
+generator's cells cannot share contacts. The write pfet (0.42/0.75 um) sits above the read nfet
+(0.42/0.5 um) in one column of diffusion, with WBL's contact at the top edge of the cell and RBL's
+at the bottom edge. Rows are mirrored in turn, so two rows share each WBL and RBL contact, and rows
+2k+1 and 2k+2 share one n-well strip that runs along the row. SN is local interconnect from the
+write device's lower contact to the read device's gate contact, which sits beside the diffusion.
+Both gate contacts are on the same side of the cell, so the cell can be tiled without mirroring
+in x.
+
+| Net | Layer | Direction |
+|---|---|---|
+| WWL, RWL | metal1 | horizontal, one pair a row |
+| WBL, RBL | metal2 | vertical, one pair a column |
+| SN | local interconnect | inside the cell |
+| VDD, VSS | metal2 straps in the tap columns, metal3 rails below the array | |
+
+The floorplan from left to right is a tap column, data columns 0 to 7, a tap column, data columns
+8 to 15, the replica column and a last tap column. Row 0 is at the top, farthest from the bitline
+pins. The wordline drivers are meant to sit to the left, where the WWL and RWL pins are, so the
+replica column (column 16) sees the whole length of its row's wordlines, like data column 15. The
+replica cells are ordinary bitcells on their row's WWL and RWL, with their own WBL_REP and RBL_REP.
+
+Each tap column holds an n-tap on every shared WBL line (inside the n-well strip) and a p-tap on
+every shared RBL line, tied to a VDD and a VSS strap on metal2. No diffusion is more than five
+cells (about 6 um) from a tap. The straps end on the VDD and VSS rails on metal3 below the array.
+
+| Pitch | Value |
+|---|---|
+| Column (bitcell width) | 1.22 um |
+| Row | 2.58 um |
+| Tap column | 1.0 um |
+| Array with taps and rails | 23.74 x 44.17 um |
+
+The ports are labelled on metal in the top cell: WWL0..15 and RWL0..15 on metal1 at the left edge,
+WBL0..15, RBL0..15, WBL_REP and RBL_REP on metal2 at the bottom edge, VDD and VSS on the metal3
+rails.
+
+## Sense column
+
+![sense_column](sense_column.png)
+
+The sense column is 7.32 um wide, six bitcell pitches, so sixteen columns stand in six tiers under
+the array, each tier taking every sixth bitline. The width is set by the StrongARM's 3 um devices
+(the input pair and the cross-coupled pair, sized for offset in doc/notes/sense-offset.md) and the
+2.8 x 2.8 um MIM capacitor. The latch is mirrored about its centre line: the bitline half (X_ZERO,
+OUT_ZERO) on the left and the reference half on the right. From the bottom up:
+
+| Band | Contents |
+|---|---|
+| SR latch | the two kit nand2_1 cells between the VSS and VDD rails (metal1, full width), with well and substrate taps beside them |
+| pfets | reset pfets of X and OUT, and the cross-coupled pfets, all sources on the VDD rail |
+| gate band | SAE bars for the reset gates and the tail, the OUT gate columns, and the cross-coupling on metal2 |
+| nfets | cross-coupled nfets above their pfets, the tail beside them |
+| channel | metal2 tracks for TAIL, X_ZERO, X_ONE and VSS, and a substrate tap |
+| input quad | Xin_bitline and Xin_reference, A B \| B A |
+| gate lines | RBL on metal2 to the A fingers, VREF_COLUMN on metal1 from the B fingers |
+| sampling | VREF and VDD lines on metal2, the precharge and reference sample pfets, PRE_N on metal1 |
+| capacitor | the hold capacitor, with RBL passing under it on metal2 to the top edge |
+
+SAE runs across the column on metal3 and joins the left and right gate groups. VDD reaches the
+sampling pfets on a metal4 strap at the left edge, and VSS reaches the tail, the substrate tap and
+the capacitor's bottom plate on a metal4 strap at the right. The capacitor's top plate is reached
+on metal4 from a stack below it, because no other metal3 may come within 1.2 um of a MIM bottom
+plate.
+
+### Common-centroid input pair
+
+Each input device is drawn as two fingers of 1.5/0.5 um, and the four fingers stand in one row as
+A B | B A in two diffusions of two fingers each. In each diffusion the fingers share a TAIL source
+in the middle and have their own drains at the ends, so every finger lies between an outer drain
+and the shared source, and A and B see the same diffusion ends. The two X nodes get two outer
+drains each (0.87 um2 of junction on each), and the X_ZERO and X_ONE tracks in the channel mirror
+each other. No dummy fingers are drawn, because the rules do not need them. A first cut with one
+four-finger diffusion left X_ONE with half the drain of X_ZERO and read every input as a 1
+(doc/notes/sense-quad-balance.md).
+
+Extracted wiring capacitance of the latch nodes, from the netlist of the run above (Magic,
+capacitance only, coupling included):
+
+| Node | ZERO side | ONE side |
+|---|---|---|
+| X | 3.51 fF | 3.28 fF |
+| OUT | 4.57 fF | 4.65 fF |
+| RBL / VREF_COLUMN | 2.76 fF | 3.38 fF |
+
+LVS merges parallel fingers, so the schematic's `nf=1` lines match the layout as they stand. For
+its own simulation to see the layout's junctions, the input pair's lines would read
+`w=3.0 l=0.5 nf=2 ad=0.87 as=0.435 pd=7.16 ps=3.58`.
+
+### Ports
+
+| Port | Layer | Place |
+|---|---|---|
+| RBL | metal2 | top edge |
+| VREF | metal2 | line across the column |
+| PRE_N | metal1 | line across the column |
+| SAE | metal3 | line across the column |
+| Q | metal1 | over the SR latch |
+| VDD, VSS | metal1 | rails across the column |
+
+## Comparison with the schematic
+
+The circuits carry estimated wire loads as ideal capacitors, which no layout can match, so signoff
+refuses them in LVS. build.sh therefore writes build/layout/gc_array.sp and
+build/layout/sense_column.sp, the circuits without their capacitor lines, and the two
+configurations compare the layouts with those. The extracted netlist replaces the whole block in
+simulation, so the estimated loads are dropped there too.
+
+## Results
+
+From `signoff run signoff/gc_array.toml -j 2` and `signoff run signoff/sense_column.toml -j 2`
+(the commands above), on the extracted layouts. Both end in SIGNOFF PASS.
+
+| Check | gc_array | sense_column |
+|---|---|---|
+| DRC (KLayout deck and Magic full rules) | no violation | no violation |
+| LVS | 544 devices and 68 ports match | 22 devices and 7 ports match |
+| Area (CELL.area_um2) | 1048.6 um2 | 157.5 um2 |
+| Wiring capacitance (CELL.wiring_fF) | 490 fF | 33.7 fF |
+| Planted fault | gc_array_missing_rbl_via caught by LVS | none |
+| Run time on 2 cores | 59 s | 30 s |
+
+The array's row is a write and a read of the far cells. benches/gc_array_read.sp writes a 1 into
+data column 15 and the replica cell of row 0 and reads them, then writes a 0 into column 15 and a 1
+into the replica and reads again. RBL15 ends in a sense column (schematic) with SAE low and RBL_REP
+in the replica comparator (schematic) with GO low, which precharge and load them as in the memory.
+The ratio is the 1's bitline swing over the 0's when the replica has swung 300 mV, and it must be at
+least 2, below which wl_driver would need a WWL underdrive (doc/bitcell_read.md).
+
+| Corner | SN after writing 1 / 0 | Replica to 300 mV | Column 15 to 300 mV | 1's / 0's swing then | Ratio (row, at least 2) |
+|---|---|---|---|---|---|
+| tt | 2.39 / 1.21 V | 0.267 ns | 0.129 ns | 653 / 18.0 mV | 36.3 |
+| ss | 2.22 / 1.28 V | 0.315 ns | 0.147 ns | 675 / 31.2 mV | 21.6 |
+| ff | 2.40 / 1.11 V | 0.288 ns | 0.144 ns | 625 / 13.3 mV | 47.2 |
+| sf | 2.19 / 1.33 V | 0.254 ns | 0.123 ns | 652 / 58.0 mV | 11.2 |
+| fs | 2.03 / 0.99 V | 0.547 ns | 0.261 ns | 626 / 9.4 mV | 66.8 |
+
+Extracted wire on the far lines: RBL15 10.1 fF, RBL_REP 10.2 fF, WBL15 9.8 fF, RWL0 5.6 fF and
+WWL0 7.7 fF, against the 10 fF a bitline and 12 fF a wordline that tools/make_array.py estimates.
+Each storage node carries 0.51 fF of wiring of its own.
+
+The sense column's row is benches/sense_column_decide.sp. Five reads in turn put RBL 50 mV (the
+specification's sense margin) above, below, above, below and above the sampled reference, so Q
+flips on each of the last four, and the row is the longest time from SAE to Q at VDD/2 with every
+Q right. The read access at ss is budgeted at 5 ns against the specification's 6 ns: input and
+timing 0.6, decode and RWL 1.2, bitline 2.2, latch 0.5 and output 0.5 ns. With every other part
+on its budget the latch may take 1.5 ns, which is the row's bound. Its own share of 0.5 ns is
+missed at every corner. A second pass at 20 mV is a stretch row.
+
+| Corner | SAE to Q at 50 mV (row, at most 1.5 ns) | Wrong reads at 20 mV (stretch, 0) | SAE to Q at 20 mV |
+|---|---|---|---|
+| tt | 0.71 ns | 0 | 1.04 ns |
+| ss | 1.03 ns | 2 | not printed |
+| ff | 0.54 ns | 2 | not printed |
+| sf | 0.79 ns | 0 | 1.38 ns |
+| fs | 0.98 ns | 0 | 1.29 ns |
+
+At ss and ff a 0 that follows a 1 needs more than 20 mV, on the schematic too
+(doc/notes/sense-latch-history.md). With `--schematic` the same bench gives 0.53 ns at tt and
+0.77 ns at ss for 50 mV, so the layout adds about 0.2 to 0.3 ns.
+
+## Not done
+
+- Wire resistance is not extracted (capacitance only), and no antenna check is run.
+- The array and sense columns are not assembled, so the six tiers of sense columns, their routing
+  to the bitlines and the write drivers, and the wordline drivers are not drawn.
+- The main configuration does not yet use these layouts, so the whole-macro benches still run the
+  schematics.
+- No mismatch run is made on the extracted sense column in its own configuration. The main
+  configuration's sense_offset row would make one once the layout key is there.
+- No LEF is written.
