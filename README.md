@@ -91,8 +91,9 @@ from the rising clock edge, so WWL and WBL are released whatever CLK does next.
 | INTERVAL[15:0] | output | refresh interval in CLK cycles, saturating |
 
 The design of each part is in doc/: detector.md (the loop, its study and its mismatch), memory.md
-(array, sense, write and timing), bitcell_read.md, logic.md (cal_ctrl, the table and the
-co-simulation harness), design_review.rst and runs.md. Design failures met on the way, each with
+(array, sense, write, timing, read window and retention), layout.md (the drawn array and sense
+column), bitcell_read.md, logic.md (cal_ctrl, the table and the co-simulation harness),
+design_review.rst and runs.md. Design failures met on the way, each with
 its cause and fix, are in doc/notes/.
 
 ## Set-up
@@ -105,12 +106,15 @@ item that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
+| `make layout` | draws the array and the sense column with Magic into build/layout/ |
 | `make sim` | runs the whole macro at typical (calibration, checkerboard and inverse with the calibrated refresh) and prints its figures |
-| `make test` | the CI test: builds the logic, runs the pytest tests, then `signoff run signoff/rasp_keeper.toml` |
+| `make test` | the CI test: builds the logic and the layouts, runs the pytest tests, then `signoff run` on signoff/rasp_keeper.toml, signoff/gc_array.toml and signoff/sense_column.toml |
+| `python3 tools/retention.py --jobs 3` | the retention study behind tools/retention.csv (about 40 minutes on 3 cores) |
+| `make table` | rtl/refresh_table.sv from the detector study, the retention study and tools/search_error.csv |
 
-`.ci/run` installs what the tests need (pytest and NumPy from PyPI, make from Debian) and calls
-`make test`. The whole sign-off takes about 95 minutes on 8 cores, most of it in the whole-macro bench, which
-takes 81 to 93 minutes a corner (doc/runs.md).
+`.ci/run` installs what the tests need (pytest and NumPy from PyPI, make and patch from Debian),
+checks that the machine image's tools are there (ngspice, Icarus, signoff, Magic) and calls
+`make test`. CI_TIME_SENTENCE
 
 ## Layout of the repository
 
@@ -120,6 +124,7 @@ takes 81 to 93 minutes a corner (doc/runs.md).
 | rtl/ | cal_ctrl and the generated refresh table |
 | benches/ | ngspice decks, the d_cosim host and harness, and the coldcal command bench |
 | tools/ | generators (array, top, table), the detector and retention studies, and the measurements |
-| tests/ | pytest tests of the tools, with their inputs in tests/cases/ |
-| signoff/ | the configuration, the locked corners and limits, and the pending list |
+| tests/ | pytest tests of the tools, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| layout/ | Magic Tcl scripts of the drawn blocks |
+| signoff/ | the configurations, the locked corners and limits, and the pending list |
 | doc/ | design notes, the design review and the notes on design failures |

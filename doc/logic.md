@@ -52,28 +52,34 @@ benches/cosim_smoke.sp checks.
 ### Refresh table
 
 tools/make_table.py writes rtl/refresh_table.sv, a combinational case over the 32 codes, from
-tools/detector_study.csv and tools/retention.csv (`make table`). For each code c it collects every
-die that reads within c +/- 1 in any row of the detector study, so at any temperature, supply and
-resistor corner the study covers. A die is a (process, res) pair of the study. Mismatch samples
-named like tt_mm7 take the retention of their corner (tt). The interval of c is the shortest
-105 C retention of those dies over every supply and data row of tools/retention.csv, divided by
-exp(4.5 sigma_Vt / (n kT/q)) at 105 C with sigma_Vt = 11 mV and n = 1.3, which is 3.217. Rows
-that the retention run marks as lower bounds are used as they are, which is on the safe side.
+tools/detector_study.csv, tools/retention.csv and tools/search_error.csv (`make table`).
 
-Dies between two neighbouring corners are included too. Neighbours are tt with each of ss, ff, sf
-and fs, and the four edges of the process square (ss-sf, ss-fs, ff-sf, ff-fs). For such a pair at
-each common condition, the code of a die at mix t is interpolated linearly and its log retention
-too, so the worst mix that reads within c +/- 1 lies at one end of the range of t that does. For
-example, with ss reading 10 at 300 us and tt reading 16 at 100 us, code 13 is read by mixes up to
-t = 4/6, whose retention is 300 x (1/3)^(4/6) = 144 us, so code 13 gets 144 / 3.217 us, or 2241
-cycles. Codes that no die reads get the shortest interval of all. Intervals are rounded down to
-whole 50 MHz cycles.
+A die is a (process, res, sample) triple of the detector study, so every mismatch sample is a die
+of its own and takes the retention of its process. Because the code falls as the die warms, a die
+reads every code between its lowest and its highest over the study's temperatures and supplies,
+and it is entered over that whole span, never at its sampled points alone. Dies between two
+neighbouring corners are entered too. Neighbours are tt with each of ss, ff, sf and fs, and the
+four edges of the process square. For such a pair the code of a die at mix t is interpolated
+linearly at each common condition and its log retention too, so the worst mix whose span comes
+within the window of a code lies at one end of the range of t that does.
+
+The window w is the largest difference between the transient search's code and the study's at
+the same condition (tools/search_error.csv) plus three times the widest spread of the flip point
+over the mismatch samples at one condition, rounded up to whole codes. The generated file's
+header prints it and how it was made. The interval of code c is the shortest 105 C retention, over
+both supplies and every data row (1, 0 and 0 with WBL pulsed), of the dies whose span comes within
+w of c, divided by exp(4.5 sigma_Vt / (n kT/q)) at 105 C with sigma_Vt = 11 mV and n = 1.3, which
+is 3.217, and rounded down to whole 50 MHz cycles. Rows that the retention study marks as lower
+bounds are used as they are, which is on the safe side. Codes that no die reads get the shortest
+interval of all.
+
+For example, with ss reading 10 at 300 us and tt reading 16 at 100 us at some condition and a
+window of 1, code 13 is read by mixes up to t = 4/6, whose retention is 300 x (1/3)^(4/6) = 144 us,
+so code 13 gets 144 / 3.217 us, or 2241 cycles, unless another die is shorter.
 
 The generator checks its inputs and writes nothing when a file is missing, lacks a column, holds a
-cell that is not a number or a code outside 0 to 31, or names a process that has no 105 C
-retention. Until both CSVs exist no rtl/refresh_table.sv is committed. The harness tests then
-build with a table from the generator's own test cases (`make cosim
-TABLE=build/cosim/refresh_table_test.sv`), whose intervals mean nothing.
+cell that is not a number, a code outside 0 to 31 or a repeated die and condition, has no mismatch
+samples, or names a process without both a stored-1 and a stored-0 row at 105 C.
 
 ## Co-simulation harness
 

@@ -176,11 +176,32 @@ time. A second run holds two single cells at 0, one with its WBL idle and one wi
 to VDD for 5 ns of every 20 ns cycle, as writes of 1s to another row do, and scales the 0's
 retention by the ratio of their rise times (row 0_disturbed).
 
-RETENTION_TABLE
+Its results are in tools/retention.csv (schematic, 105 C). A 1 kept more than 420 mV of margin
+after 300 us at every process, so it is given as a lower bound of 300 us:
+
+| Process | 0 at 1.62 V | 0 at 1.62 V, WBL pulsed | 0 at 1.98 V | 0 at 1.98 V, WBL pulsed | 1, both supplies |
+|---|---|---|---|---|---|
+| tt | 64.15 us | 62.99 us | 62.08 us | 61.11 us | over 300 us |
+| ss | 47.19 us | 46.55 us | 48.27 us | 47.82 us | over 300 us |
+| ff | 57.94 us | 56.7 us | 56.64 us | 55.73 us | over 300 us |
+| sf | 32.06 us | 31.77 us | 31.7 us | 31.26 us | over 300 us |
+| fs | 99.86 us | 95.16 us | 97.01 us | 93.22 us | over 300 us |
+
+A 1 does not decay far. Its boost of 0.1 to 0.4 V above VDD leaks away within a few microseconds,
+and it then settles near VDD, where the write device's leak into WBL is matched by its drain
+junction's leak from the well. A 0 rises through that same junction. At sf the slow write pfet
+leaves the highest 0 and the fast read nfet reads it best, so sf fails first. At fs the 0 starts
+lowest. The pulsed WBL shortens a 0's life by 1 to 5%. The table divides these by the 4.5 sigma
+safety factor (3.2), so its intervals run from 9.7 to 16.7 us.
 
 ## Power
 
-POWER_TABLE
+From `signoff sim signoff/rasp_keeper.toml power --corner tt` (array and columns extracted, the
+rest schematic): one refresh sweep of all 1s takes 128.0 pJ against the specification's 100 pJ,
+and the idle current with the detector off and CLK stopped is 0.017 uA against 0.25 uA. The sweep
+was 77.3 pJ with the first sense latch. The enlarged latch (doc/notes/sense-offset.md) charges
+about 40 fF of its own nodes a decision, about 45 pJ a sweep, and the 1s swing further before SAE
+than they did. The row stands in signoff/pending.
 
 ## Sizes
 
