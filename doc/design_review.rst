@@ -188,7 +188,7 @@ records (L1 to L10), and the revised plan was read once more (V1 to V5).
    * - L9
      - The whole-macro bench took 81 to 93 minutes a corner because XSPICE forces trtol to 1.
      - serious
-     - ``set xtrtol=7`` in the whole-macro deck, with the latch nodes given wire capacitance,
+     - ``set xtrtol=4`` in the whole-macro deck, with the latch nodes given wire capacitance,
        checked against a trtol = 1 run.
      - ``doc/runs.md``: the two tt runs side by side, and each bench's time in the CI run
    * - L10

@@ -231,7 +231,7 @@ and 0.5 to 1 fF on the latch nodes. The array and the sense columns are drawn
 mem_core has 2,016 transistors: 544 in the array and its replica column, 21 in each sense
 column, 28 in each write driver, 224 in wl_driver, 450 in ctrl_timing and 14 in replica_sense.
 The count did not come down toward the 1,500 we aimed at. The run time did, because the
-whole-macro deck now sets `set xtrtol=7`. ngspice otherwise cuts trtol to 1 for the whole
+whole-macro deck now sets `set xtrtol=4`. ngspice otherwise cuts trtol to 1 for the whole
 transient as soon as a d_cosim or bridge device is in the deck. Decks without XSPICE devices that
 read the memory still set `.option trtol=1`, because the StrongARM decides within tens of
 picoseconds (doc/notes/latch-timestep.md). The comparison of one tt run under each setting is in

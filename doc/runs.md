@@ -26,7 +26,16 @@ whole transient unless `set xtrtol` says otherwise. One tt run of the macro benc
 each setting, side by side on the same netlist (schematic array and columns, the detector as it
 stood before its resizing, the table of 1036 cycles that the first retention data gave):
 
-XTRTOL_TABLE
+| Setting | Bit errors | Sense margin | Run time | CPU |
+|---|---|---|---|---|
+| trtol = 1 (`.option trtol=1`, what XSPICE forces) | 0 | 154.7 mV | 50.5 minutes | 2,940 s |
+| `set xtrtol=4` | 0 | 152.0 mV | 29.6 minutes | |
+| `set xtrtol=7` | 0 | 148.1 mV | 24.9 minutes | 1,460 s |
+
+The three ran side by side with other runs on 8 cores. At xtrtol = 7 the worst margin moved by
+6.6 mV, more than the 5 mV we allow, and single columns by up to 69 mV, so the deck sets
+xtrtol = 4, which kept the worst margin within 2.8 mV. The medians of the 0 margins over the 64
+reads were 161.7 and 163.8 mV at 7 and 1.
 
 ## CI run on a clean clone
 
