@@ -37,28 +37,37 @@ block, with a kit buffer on each digital pin) and the synthesisable calibration 
 
 ## Results
 
-Every figure below is from the schematic (transistor netlists with estimated wire loads and
-junction areas; nothing is laid out yet), measured by `signoff run` in CI on a clean clone. Each
-names the bench and corner that made it. Rows not met, and parts not built yet, are listed in
-`signoff/pending`.
+Every figure below was measured by `signoff run` in one CI run on a clean clone. The array with
+its replica column and the sixteen sense columns are drawn (doc/layout.md), and every bench that
+reads the memory simulates them as extracted (capacitance only). The rest of the macro is schematic,
+with estimated wire loads and junction areas. Each figure names the bench and corner that made it.
+Rows not met, and parts not built yet, are listed in `signoff/pending`.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| Bit errors, checkerboard and inverse, calibrated refresh | 0 at every corner | 0 at tt, ss, ff and sf; 256 at fs (not met) | macro, every corner |
-| Bit errors, calibrated at -40 C, held and read at 105 C | 0 at ff | 0 (cold code 26, interval 27.4 us; hot code 15) | coldcal, ff |
-| Sense margin at the end of the calibrated interval | at least 50 mV at ff | 33.9 mV (not met); 134 mV at tt | macro, ff and tt |
-| Read access, clock edge to Q | at most 6 ns at ss | 2.29 ns | access, ss |
-| Calibration, cycles after reset release | at most 100 | 91 at every corner | macro, every corner |
-| Refresh sweep energy | at most 100 pJ at tt | 77.3 pJ | power, tt (all 1s) |
-| Idle current, detector disabled, CLK stopped | at most 0.25 uA at tt | 0.008 uA | power, tt |
-| Detector code, ss / tt / ff at 27 C | 1 to 30, at least 1 LSB apart | 12 / 15 / 18 | detector, ss, tt, ff |
-| Detector code spread over 40 mismatch samples | at most 1 LSB | 4 LSB, codes 13 to 17 (not met) | detector, tt, 40 samples |
-| Bias start-up to 1% of I0 at code 16 | at most 240 ns | 150 to 219 ns | startup, every corner |
-| Loop one code below the flip, hold ratio | at least 0.9 | 1.000 | loop, every corner |
-| Loop two codes above the flip, off ratio | at most 0.1 | 0.017 to 0.033 | loop, every corner |
-| Calibrated interval at 105 C, tt / ff (stretch, ratio 2) | none | 20.7 / 21.6 us, ratio 0.96 | detector, tt at 105 C and ff |
+| Bit errors, checkerboard and inverse, calibrated refresh | 0 at every corner | 0 at tt, ff and fs; 72 at ss (not met); sf not measured, its run passed the 45-minute limit of that run (now 70) | macro, every corner, extracted |
+| Bit errors, calibrated at -40 C, held and read at 105 C | 0 at ff | 0 (cold code 26, interval 13.74 us, sense margin 118.0 mV; hot code 15) | coldcal, ff, extracted |
+| Sense margin at the end of the calibrated interval | at least 50 mV at ff | 119.5 mV; 119.2 mV at tt, 163.3 mV at fs | macro, ff, extracted |
+| Read access, CLK pin to Q pin | at most 6 ns at ss | 5.64 ns | access, ss, extracted |
+| Calibration, cycles after reset release | at most 100 | 91 at tt, ss, ff and fs | macro, extracted |
+| Refresh sweep energy | at most 100 pJ at tt | 128.0 pJ (not met) | power, tt (all 1s), extracted |
+| Idle current, detector disabled, CLK stopped | at most 0.25 uA at tt | 0.017 uA | power, tt, extracted |
+| Detector code, ss / tt / ff at 27 C | 1 to 30, at least 1 LSB apart | 12 / 15 / 18 | detector, schematic |
+| Detector code spread over 40 mismatch samples | at most 1 LSB | 4 LSB, codes 13 to 17 (not met) | detector, tt, 40 samples, schematic |
+| Bias start-up to 1% of I0 at code 16 | at most 240 ns | 149.6 to 219.1 ns | startup, every corner, schematic |
+| Loop one code below the flip, hold ratio | at least 0.9 | 0.99999 to 1 | loop, every corner, schematic |
+| Loop two codes above the flip, off ratio | at most 0.1 | 0.017 to 0.033 | loop, every corner, schematic |
+| Calibrated interval at 105 C, tt / ff (stretch, ratio 2) | none | 9.7 / 9.7 us, ratio 1 | detector, tt at 105 C and ff |
 | Model retention against transistors | within 20% | not built | |
 | Calibration logic bench, reset test, flow | 0 failures, 0 unknowns, no violation or negative slack | not built | |
+| Worst margin after the longest interval, 4.5 sigma leaky 1 and high 0 (project row) | at least 90 mV at fs and ff | 172.1 mV at fs, 137.7 mV at ff | margin, extracted |
+| Sense latch offset sigma, 40 samples (project row) | at most 10 mV at ff | 8.09 mV | sense_offset, ff, extracted column |
+| gc_array: DRC, LVS, far read ratio | 0, match, at least 2 | 0, match, 11.2 (sf) to 66.8 (fs) | signoff/gc_array.toml |
+| sense_column: DRC, LVS, SAE to Q at 50 mV | 0, match, at most 1.5 ns | 0, match, 0.54 to 1.03 ns | signoff/sense_column.toml |
+
+The array with its replica column is 1048.6 um2 and one sense column 157.5 um2 (16 of them
+2520 um2), from signoff's layout figures. The detector is not drawn. Estimated as four times
+its device area at the first-cut sizes, it would take about 1,500 um2.
 
 ## How it works
 
@@ -114,7 +123,9 @@ item that failed is listed in `signoff/pending`.
 
 `.ci/run` installs what the tests need (pytest and NumPy from PyPI, make and patch from Debian),
 checks that the machine image's tools are there (ngspice, Icarus, signoff, Magic) and calls
-`make test`. CI_TIME_SENTENCE
+`make test`. The last CI run took 47 minutes on 8 cores. Each whole-macro corner takes
+35 to 41 minutes there, twice the 20 minutes planned, and the sum of bench time is about 280
+minutes, so a 2-core machine would not finish within CI's 120 minutes (doc/runs.md).
 
 ## Layout of the repository
 

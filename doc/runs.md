@@ -39,4 +39,27 @@ reads were 161.7 and 163.8 mV at 7 and 1.
 
 ## CI run on a clean clone
 
-CI_TABLE
+`HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone of commit 872de7a, on 8 cores, with a
+detector study running beside it on 3 cores. It took 47 minutes and ended in SIGNOFF FAIL for
+signoff/rasp_keeper.toml, because the whole-macro bench at sf passed its 45-minute limit (the
+limit is now 70 minutes, and sf is being run again on its own). gc_array and sense_column gave
+SIGNOFF PASS. The array and the sense columns are extracted in every run below.
+
+| Bench | Corner | Figures | Time |
+|---|---|---|---|
+| macro | tt | 0 bit errors, sense margin 119.2 mV, 91 cycles, code 15, interval 485 cycles (9.7 us) | 39 min |
+| macro | ss | 72 bit errors: 0s written back as 1s by a refresh (doc/notes/ss-cold-zero-swing.md); 91 cycles, code 20 | 41 min |
+| macro | ff | 0 bit errors, sense margin 119.5 mV, 91 cycles, code 15 | 38 min |
+| macro | fs | 0 bit errors, sense margin 163.3 mV, 91 cycles, code 19, interval 524 cycles | 36 min |
+| macro | sf | stopped by the 45-minute limit | over 45 min |
+| coldcal | ff | 0 bit errors, sense margin 118.0 mV, cold code 26, interval 13.74 us, hot code 15 | 38 min |
+| access | ss | read access 5.64 ns, no read error | 6 min |
+| power | tt | sweep of all 1s 128.0 pJ, idle 0.017 uA | 12 min |
+| margin | fs, ff | 172.1 mV then 180.4 mV; 137.7 mV then 151.8 mV; the row never written sensed at 10.58 and 10.40 ns | 2 min each |
+| sense_offset | ff, 40 samples | sigma 8.09 mV | 20 s a sample |
+| detector | ss, tt, ff at 27 C; tt 40 samples | codes 12, 15, 18; 13 to 17 over the samples | |
+| loop, startup | every corner | hold ratio 0.99999 to 1, off ratio 0.017 to 0.033; bias settles in 149.6 to 219.1 ns | under 1 min each |
+| fault replica_inputs_swapped | fs, ff | caught by read_margin_leaky_cell | 67 s |
+
+The sum of bench time is about 280 minutes, over the 200 we aimed at, and the whole-macro corners
+take 35 to 41 minutes each against 20 planned.
