@@ -45,7 +45,7 @@ Rows not met, and parts not built yet, are listed in `signoff/pending`.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| Bit errors, checkerboard and inverse, calibrated refresh | 0 at every corner | 0 at tt, ff and fs; 72 at ss (not met); sf not measured, its run passed the 45-minute limit of that run (now 70) | macro, every corner, extracted |
+| Bit errors, checkerboard and inverse, calibrated refresh | 0 at every corner | 0 at tt, ff and fs; 72 at ss and 256 at sf (not met) | macro, every corner, extracted |
 | Bit errors, calibrated at -40 C, held and read at 105 C | 0 at ff | 0 (cold code 26, interval 13.74 us, sense margin 118.0 mV; hot code 15) | coldcal, ff, extracted |
 | Sense margin at the end of the calibrated interval | at least 50 mV at ff | 119.5 mV; 119.2 mV at tt, 163.3 mV at fs | macro, ff, extracted |
 | Read access, CLK pin to Q pin | at most 6 ns at ss | 5.64 ns | access, ss, extracted |

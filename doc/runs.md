@@ -42,7 +42,7 @@ reads were 161.7 and 163.8 mV at 7 and 1.
 `HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone of commit 872de7a, on 8 cores, with a
 detector study running beside it on 3 cores. It took 47 minutes and ended in SIGNOFF FAIL for
 signoff/rasp_keeper.toml, because the whole-macro bench at sf passed its 45-minute limit (the
-limit is now 70 minutes, and sf is being run again on its own). gc_array and sense_column gave
+limit is now 70 minutes, and sf was run again on its own, as the table shows). gc_array and sense_column gave
 SIGNOFF PASS. The array and the sense columns are extracted in every run below.
 
 | Bench | Corner | Figures | Time |
@@ -51,7 +51,7 @@ SIGNOFF PASS. The array and the sense columns are extracted in every run below.
 | macro | ss | 72 bit errors: 0s written back as 1s by a refresh (doc/notes/ss-cold-zero-swing.md); 91 cycles, code 20 | 41 min |
 | macro | ff | 0 bit errors, sense margin 119.5 mV, 91 cycles, code 15 | 38 min |
 | macro | fs | 0 bit errors, sense margin 163.3 mV, 91 cycles, code 19, interval 524 cycles | 36 min |
-| macro | sf | stopped by the 45-minute limit | over 45 min |
+| macro | sf | stopped by the 45-minute limit; run again alone with `signoff sim signoff/rasp_keeper.toml macro --corner sf`: 256 bit errors, worst margin -549 mV, 91 cycles, code 13 | about 45 min alone |
 | coldcal | ff | 0 bit errors, sense margin 118.0 mV, cold code 26, interval 13.74 us, hot code 15 | 38 min |
 | access | ss | read access 5.64 ns, no read error | 6 min |
 | power | tt | sweep of all 1s 128.0 pJ, idle 0.017 uA | 12 min |

@@ -1,4 +1,4 @@
-# Stored 0s turned into 1s at ss
+# Stored 0s turned into 1s at ss and sf
 
 ## What failed
 
@@ -6,7 +6,8 @@ In the CI run on a clean clone (whole-macro bench, ss, 1.62 V, -40 C, array and 
 extracted) 72 bits were wrong. The 1s kept 570 to 710 mV of margin in every read. The 0s had 37 to
 73 mV during the first refresh sweep and 28 to 53 mV during the one after the inverse was
 written, and some of those refreshes wrote a 0 back as a 1: the reads that followed saw those
-columns at -600 mV, a real 1. tt, ff and fs read without an error in the same run.
+columns at -600 mV, a real 1. tt, ff and fs read without an error in the same run. At sf (1.62 V, -40 C), run alone with the same
+netlist, every stored 0 was lost (256 errors, worst margin -549 mV).
 
 ## Cause
 
