@@ -12,7 +12,7 @@ Xreference_sample VREF_COLUMN PRE_N VREF VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.1
 Xreference_hold VREF_COLUMN VSS sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
 
 * StrongARM latch
-* Offset sigma near 8 mV over 20 mismatch samples at ff: 1.5 um2 on each input and 1.2 um2 on
+* Offset sigma 9.0 mV over 40 mismatch samples at ff (schematic): 1.5 um2 on each input and 1.2 um2 on
 * each cross-coupled device, whose own mismatch the input pair cannot gain away with the inputs
 * this close to VDD. The tail is weak so the input pair integrates longer before the latch regenerates.
 Xtail TAIL SAE VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
