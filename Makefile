@@ -9,7 +9,7 @@ TABLE ?= rtl/refresh_table.sv
 RTL := $(filter-out rtl/refresh_table.sv,$(wildcard rtl/*.sv)) $(TABLE)
 COSIM_TOPS := $(patsubst benches/%.sv,$(COSIM)/%.vvp,$(wildcard benches/*_tb.sv))
 
-.PHONY: all cosim layout table test pytest signoff sim netlists
+.PHONY: all cosim layout table test pytest signoff sim netlists crossings coldcal-crossings hold-disturbed
 
 all: cosim
 
@@ -42,8 +42,8 @@ pytest:
 layout:
 	sh layout/build.sh
 
-# the whole sign-off, every configuration in signoff/; the last line of each is its verdict,
-# and only SIGNOFF PASS is signed off
+# the whole sign-off, every configuration in signoff/ but the crossings; the last line of each
+# is its verdict, and only SIGNOFF PASS is signed off
 SIGNOFF_CONFIGS := signoff/rasp_keeper.toml signoff/gc_array.toml signoff/sense_column.toml
 
 signoff: cosim layout
@@ -54,3 +54,31 @@ test: cosim pytest signoff
 # the whole macro at typical, with its figures
 sim: cosim layout
 	signoff sim signoff/rasp_keeper.toml macro --corner tt
+
+# Crossings beside the sign-off corners (signoff/crossings.toml), outside CI. Each run's printed
+# figures go to build/crossings/BENCH@CORNER.txt; doc/runs.md records them. Use make -j2 or more.
+CROSSINGS := build/crossings
+CROSSING_CORNERS := ss_cold_high ff_hot_low ss_low_rc ff_high_rc fs_hot_high
+CROSSING_BENCHES := bitcell sense_offset margin access detector loop startup
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),$(CROSSINGS)/$(bench)@$(corner).txt))
+
+crossings: $(CROSSING_RUNS)
+	@cat $(CROSSING_RUNS)
+
+# the cold-calibration bench at the two crossings that the sign-off corners leave out: fast and hot
+# at the low supply end, and the fs corner (each about 40 minutes)
+coldcal-crossings: $(CROSSINGS)/coldcal@ff_hot_low.txt $(CROSSINGS)/coldcal@fs.txt
+	@cat $^
+
+# a word held at sf, 105 C and 1.98 V while another word is written with 1s every cycle (about
+# 2.5 hours)
+hold-disturbed: $(CROSSINGS)/hold_disturbed@sf_hot_high.txt
+	@cat $^
+
+$(CROSSINGS)/%.txt: cosim layout | $(CROSSINGS)
+	signoff sim signoff/crossings.toml $(firstword $(subst @, ,$*)) --corner $(lastword $(subst @, ,$*)) --samples 0 -j 1 \
+		--out $(CROSSINGS)/$* > $@.log 2>&1
+	grep -v '^Not a sign-off' $@.log > $@
+
+$(CROSSINGS):
+	mkdir -p $@

@@ -36,52 +36,55 @@ Xout_hold hold_i 0 0 VDD VDD HOLD sky130_fd_sc_hd__buf_2
 * d_cosim starts once, so the deck runs exactly one transient
 .control
 save v(HOLD) v(CAL_DONE) v(VDD) i(Vdet)
-tran 0.1n 2.4u
+tran 0.1n 4u
 
+* Every measure starts from a value it can never take, and the bench prints
+* nothing when one stays unset or the run ends early. No vector may take a node's
+* name (hold), because v(hold) would then read the vector.
+set failed = 0
+let tend = time[length(time) - 1]
+let supply = -1
+let cal_done_at = -1
+let off_current = 1
 meas tran supply find v(VDD) at=565n
 meas tran cal_done_at when v(CAL_DONE)=supply/2 rise=1
-meas tran hold0 find v(HOLD) at=569n
-meas tran hold1 find v(HOLD) at=869n
-meas tran hold2 find v(HOLD) at=1169n
-meas tran hold3 find v(HOLD) at=1469n
-meas tran hold4 find v(HOLD) at=1769n
-meas tran current0 find i(Vdet) at=565n
-meas tran current1 find i(Vdet) at=865n
-meas tran current2 find i(Vdet) at=1165n
-meas tran current3 find i(Vdet) at=1465n
-meas tran current4 find i(Vdet) at=1765n
-meas tran off_current avg i(Vdet) from=2.2u to=2.4u
+meas tran off_current avg i(Vdet) from=3.6u to=4u
+if tend < 3.999u | supply < 1 | cal_done_at < 0 | off_current > 0.5
+  set failed = 1
+end
 
 * detector current at the decision of the last trial that held, if any did
 let held = 0
 let decision_current = 0
-if hold0 > supply/2
-  let held = 1
-  let decision_current = current0
+foreach trial 0 1 2 3 4
+  let tsample = 569e-9 + $trial * 300e-9
+  let tcurrent = 565e-9 + $trial * 300e-9
+  set tsample = "$&tsample"
+  set tcurrent = "$&tcurrent"
+  let hold_level = -1
+  let trial_current = 1
+  meas tran hold_level find v(HOLD) at=$tsample
+  meas tran trial_current find i(Vdet) at=$tcurrent
+  if hold_level < 0 | trial_current > 0.5
+    set failed = 1
+  end
+  if hold_level > supply / 2
+    let held = 1
+    let decision_current = trial_current
+  end
 end
-if hold1 > supply/2
-  let held = 1
-  let decision_current = current1
+
+if $failed = 0
+  if held > 0
+    let held_current_ua = -decision_current * 1e6
+    print held_current_ua
+  end
+  let cal_done_ns = cal_done_at * 1e9
+  let det_off_current_na = -off_current * 1e9
+  print cal_done_ns det_off_current_na
+else
+  echo detector: no figures, because the run ended early or a measure failed
 end
-if hold2 > supply/2
-  let held = 1
-  let decision_current = current2
-end
-if hold3 > supply/2
-  let held = 1
-  let decision_current = current3
-end
-if hold4 > supply/2
-  let held = 1
-  let decision_current = current4
-end
-if held > 0
-  let held_current_ua = -decision_current * 1e6
-  print held_current_ua
-end
-let cal_done_ns = cal_done_at * 1e9
-let det_off_current_na = -off_current * 1e9
-print cal_done_ns det_off_current_na
 .endc
 
 .end

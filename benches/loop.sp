@@ -48,6 +48,11 @@ save v(xdut.xloop.rd) v(hold_q) v(vdd) vfix#branch
 set tdecide = 780n
 set tlong = 1500n
 
+* A failed measure keeps its old value and a short run leaves the last plot's
+* vectors in reach, so every measure starts from a value it can never take and
+* any run that stops early or leaves one unset fails the whole bench.
+set failed = 0
+
 * search the highest code that still holds after the long window
 * The loop current is read across the mirror's source resistor, so the ratios
 * need no resistor value.
@@ -58,8 +63,15 @@ foreach bit 16 8 4 2 1
   alterparam code = $trial
   reset
   tran 1n 1500n
+  let tend = time[length(time) - 1]
+  let qlong = -1
+  let supply = -1
   meas tran qlong find v(hold_q) at=$tlong
   meas tran supply find v(vdd) at=$tlong
+  if tend < 1499n | qlong < 0 | supply < 1
+    echo loop: run at code $trial ended early or lost a measure
+    set failed = 1
+  end
   if qlong > supply / 2
     set found = $trial
   end
@@ -70,42 +82,73 @@ let below = $found - 1
 let above = $found + 2
 set below = "$&below"
 set above = "$&above"
-if $found >= 1 & $found <= 29
+if $found < 1 | $found > 29
+  echo loop: highest holding code $found leaves no code below it or two above it
+  set failed = 1
+end
+
+if $failed = 0
   alterparam code = $below
   reset
   tran 1n 1500n
+  let tend = time[length(time) - 1]
+  let vdecide = -1
+  let vlong = -1
   meas tran vdecide find v(xdut.xloop.rd) at=$tdecide
   meas tran vlong find v(xdut.xloop.rd) at=$tlong
+  if tend < 1499n | vdecide <= 0 | vlong <= 0
+    echo loop: run at code $below ended early, lost a measure or did not hold
+    set failed = 1
+  end
   set vdecide = "$&vdecide"
   set vlong = "$&vlong"
 
   alterparam code = $above
   reset
   tran 1n 1500n
+  let tend = time[length(time) - 1]
+  let voff = -1
   meas tran voff find v(xdut.xloop.rd) at=$tdecide
+  if tend < 1499n | voff < -0.5
+    echo loop: run at code $above ended early or lost a measure
+    set failed = 1
+  end
   set voff = "$&voff"
 
-  if $vdecide > 0 & $vlong > 0
-    let hold_ratio = $vlong / $vdecide
-    let off_ratio = $voff / $vlong
-    echo code_hold = $found
-    echo hold_ratio = $&hold_ratio
-    echo off_ratio = $&off_ratio
-  end
-
-  * I0 beside the flip current
+  * I0 at codes 1, 16 and 31; a current above 1 A is the unset mark
   foreach fixed 1 16 31
     alterparam fixcode = $fixed
     reset
     tran 1n 500n
+    let tend = time[length(time) - 1]
+    let ifix = 2
     meas tran ifix find vfix#branch at=480n
-    let i0 = ifix * 1e6
-    echo i0_code{$fixed}_ua = $&i0
-    if $fixed = 16
-      let i_flip = ($found + 0.5) * i0 / 16
-      echo i_flip_ua = $&i_flip
+    if tend < 499n | ifix > 1
+      echo loop: fixture run at code $fixed ended early or lost a measure
+      set failed = 1
     end
+    let i0 = ifix * 1e6
+    set i0_$fixed = "$&i0"
   end
+end
+
+if $failed = 0
+  let hold_ratio = $vlong / $vdecide
+  let off_ratio = $voff / $vlong
+  let i_lsb = ($i0_31 - $i0_1) / 30
+  let i_flip = $i0_1 + ($found - 0.5) * i_lsb
+  echo code_hold = $found
+  echo hold_ratio = $&hold_ratio
+  echo off_ratio = $&off_ratio
+  echo i0_code1_ua = $i0_1
+  echo i0_code16_ua = $i0_16
+  echo i0_code31_ua = $i0_31
+  echo i_lsb_ua = $&i_lsb
+  echo i_flip_ua = $&i_flip
+  let held_rd_mv = $vlong * 1000
+  echo held_rd_mv = $&held_rd_mv
+else
+  echo loop: no figures, because a run or a measure above failed
 end
 .endc
 

@@ -19,7 +19,7 @@ xtop CLK EN ADDR0 ADDR1 ADDR2 ADDR3 WE RE REF D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 
 * hold length is not known before calibration, so the end time is only a bound.
 .control
 save v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13) v(Q14) v(Q15)
-save v(STROBE) v(DONE) v(CAL_DONE) v(xtop.xmem.xsense0.vref_column)
+save v(STROBE) v(DONE) v(xtop.xmem.xsense0.vref_column)
 save v(xtop.xmem.rbl0) v(xtop.xmem.rbl1) v(xtop.xmem.rbl2) v(xtop.xmem.rbl3)
 save v(xtop.xmem.rbl4) v(xtop.xmem.rbl5) v(xtop.xmem.rbl6) v(xtop.xmem.rbl7)
 save v(xtop.xmem.rbl8) v(xtop.xmem.rbl9) v(xtop.xmem.rbl10) v(xtop.xmem.rbl11)

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""margin: runs benches/margin.sp with the write devices of row 5, columns 0 and 1, found by name.
+"""margin: runs benches/margin.sp, or the deck given as its argument (benches/hold_disturbed.sp), with
+the write devices of row 5, columns 0 and 1, found by name.
 
 A signoff command bench. In the schematic the write device of a cell is xcell_rR_cC.xwrite; in an
 extracted array it is one of the flat X devices, the pfet whose gate is WWL5 and whose drain or
@@ -51,13 +52,18 @@ def write_device(array, row, column):
     return f"m.xmem.xarray.{names[0]}.{PFET}"
 
 
-def main():
+def main(arguments):
     try:
+        if len(arguments) > 1:
+            raise BenchError(f"one deck at most, not {len(arguments)}: {' '.join(arguments)}")
+        source = ROOT / (arguments[0] if arguments else "benches/margin.sp")
+        if source.suffix != ".sp":
+            raise BenchError(f"{source} is not an ngspice deck (.sp)")
         folder = Path(environment("SIGNOFF_DIR"))
         header = Path(environment("SIGNOFF_HEADER")).read_text()
         netlist_path = environment("SIGNOFF_NETLIST")
         array = array_text(Path(netlist_path).read_text())
-        body = (ROOT / "benches" / "margin.sp").read_text()
+        body = source.read_text()
         body = body.replace("@LEAKY_DEVICE", "@" + write_device(array, 5, 0))
         body = body.replace("@WEAK_DEVICE", "@" + write_device(array, 5, 1))
         body = body.replace("../circuits/", str(ROOT / "circuits") + "/")
@@ -65,8 +71,8 @@ def main():
         (folder / "header.spice").write_text(header)
         (folder / "bench.spice").write_text(body)
         deck = folder / "run.sp"
-        deck.write_text(f"* margin\n.include header.spice\n.include {netlist_path}\n.include bench.spice\n.end\n")
-        log = folder / "margin.log"
+        deck.write_text(f"* {source.stem}\n.include header.spice\n.include {netlist_path}\n.include bench.spice\n.end\n")
+        log = folder / f"{source.stem}.log"
         with open(log, "w") as stream:
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
                                   stdin=subprocess.DEVNULL)
@@ -84,4 +90,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

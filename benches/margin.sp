@@ -5,7 +5,7 @@
 * finds the two devices in the netlist, schematic or extracted, and fills in LEAKY_DEVICE and
 * WEAK_DEVICE.
 
-.param hold_us = 17
+.param hold_us = 29
 
 Vsup vdd 0 {vdd}
 Vcore vdd_core 0 {vdd}
@@ -87,6 +87,8 @@ foreach edge 2 3
   let reference = 0
   meas tran reference find v(xmem.xsense0.vref_column) at=t_sae
   let read_worst = 1
+  let read_zero = 1
+  let read_one = 1
   foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let bitline = -1
     meas tran bitline find v(xmem.rbl$bit) at=t_sae
@@ -99,6 +101,12 @@ foreach edge 2 3
     end
     if margin < read_worst
       let read_worst = margin
+    end
+    if $bit % 2 = 0 & margin < read_one
+      let read_one = margin
+    end
+    if $bit % 2 = 1 & margin < read_zero
+      let read_zero = margin
     end
   end
   let q_one = -1
@@ -115,10 +123,16 @@ foreach edge 2 3
     let errors = errors + 1
   end
   let read_worst_mv = read_worst * 1e3
+  let read_zero_mv = read_zero * 1e3
+  let read_one_mv = read_one * 1e3
   if $edge = 2
     echo "margin_first_mv = $&read_worst_mv"
+    echo "margin_zero_first_mv = $&read_zero_mv"
+    echo "margin_one_first_mv = $&read_one_mv"
   else
     echo "margin_second_mv = $&read_worst_mv"
+    echo "margin_zero_second_mv = $&read_zero_mv"
+    echo "margin_one_second_mv = $&read_one_mv"
   end
   if read_worst < worst
     let worst = read_worst

@@ -1,7 +1,7 @@
 * ctrl_timing: input registers and the self-timed read, write and refresh sequence
 
 .subckt ctrl_timing CLK EN WE RE REF ADDR0 ADDR1 ADDR2 ADDR3 SWUNG A0 A1 A2 A3
-+ PRE_N GO_READ RWL_EN SAE WWL_EN WBL_EN_D WBL_EN_R WBL_REP VDD VSS
++ PRE_N GO_READ RWL_EN SAE WWL_EN WBL_EN_D WBL_EN_R WBL_REP WCLK WCLK_N VDD VSS
 * input registers
 Xreg_en CLK EN VSS VSS VDD VDD EN_Q sky130_fd_sc_hd__dfxtp_1
 Xreg_we CLK WE VSS VSS VDD VDD WE_Q sky130_fd_sc_hd__dfxtp_1
@@ -11,6 +11,14 @@ Xreg_a0 CLK ADDR0 VSS VSS VDD VDD A0 sky130_fd_sc_hd__dfxtp_1
 Xreg_a1 CLK ADDR1 VSS VSS VDD VDD A1 sky130_fd_sc_hd__dfxtp_1
 Xreg_a2 CLK ADDR2 VSS VSS VDD VDD A2 sky130_fd_sc_hd__dfxtp_1
 Xreg_a3 CLK ADDR3 VSS VSS VDD VDD A3 sky130_fd_sc_hd__dfxtp_1
+
+* write data clock
+* CLK passes only in write cycles, so the sixteen data latches stay still through refreshes
+* and reads. WCLK_N comes straight from the nand, one gate after CLK, because the latches close
+* on it and the D pins may change 1 ns after the edge.
+Xwrite_enable WE CLK VSS VSS VDD VDD WE_HELD sky130_fd_sc_hd__dlxtn_1
+Xwrite_clock_n CLK WE_HELD VSS VSS VDD VDD WCLK_N sky130_fd_sc_hd__nand2_2
+Xwrite_clock WCLK_N VSS VSS VDD VDD WCLK sky130_fd_sc_hd__inv_2
 
 * cycle start
 * START is set by the clock edge and cleared by the sequence itself, so every
@@ -34,11 +42,12 @@ Xclk_n CLK VSS VSS VDD VDD CLK_N sky130_fd_sc_hd__inv_1
 Xlate GO_READ CLK_N VSS VSS VDD VDD LATE sky130_fd_sc_hd__and2_1
 
 * Hold SENSED until the read ends. Once their RWL is back at VDD, the replica cells pull
-* RBL_REP back up, which would otherwise end SWUNG.
-Xsensed_hold SENSED GO_READ SWUNG LATE VSS VSS VDD VDD SENSED sky130_fd_sc_hd__a211o_1
-Xsensed_n SENSED VSS VSS VDD VDD SENSED_N sky130_fd_sc_hd__inv_1
+* RBL_REP back up, which would otherwise end SWUNG. SAE is two inverting stages from
+* SWUNG, because a boosted 1 falls about 1 V/ns at ss and every gate adds swing.
+Xsensed_hold SENSED GO_READ SWUNG LATE VSS VSS VDD VDD SENSED_N sky130_fd_sc_hd__a211oi_2
+Xsensed SENSED_N VSS VSS VDD VDD SENSED sky130_fd_sc_hd__inv_1
 Xrwl_en GO_READ SENSED_N VSS VSS VDD VDD RWL_EN sky130_fd_sc_hd__and2_1
-Xsae SENSED VSS VSS VDD VDD SAE sky130_fd_sc_hd__buf_4
+Xsae SENSED_N VSS VSS VDD VDD SAE sky130_fd_sc_hd__inv_4
 Xsae_delay SAE VSS VSS VDD VDD SENSED_LATE sky130_fd_sc_hd__dlygate4sd1_1
 Xread_done SENSED_LATE RE_Q VSS VSS VDD VDD READ_DONE sky130_fd_sc_hd__and2_1
 Xwriteback SENSED_LATE REF_Q GO_READ VSS VSS VDD VDD WRITEBACK sky130_fd_sc_hd__and3_1

@@ -5,26 +5,35 @@
 Xprecharge RBL_REP PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xcolumn_load VSS RBL_REP VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* Extra capacitance, about 0.6 of a column's: when the replica has swung VDD - VREF, a data
-* column reading a 1 of the same age has swung about 1.6 times that, before the comparator
-* and SAE delays add their own.
-Xextra RBL_REP VSS sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+* trip level
+* A quarter of the way from VREF to VDD (VDD - 150 mV), on only while GO is high. The
+* 1s clear the latch by 300 mV or more at every corner, while the 0s swing with every
+* picosecond that SAE waits, so the replica trips early (doc/notes/ss-cold-zero-swing.md).
+Xgo_n GO VSS VSS VDD VDD GO_N sky130_fd_sc_hd__inv_1
+Xdivider_switch DIVIDER_TOP GO_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdivider_top DIVIDER_TOP TRIP VSS sky130_fd_pr__res_high_po w=0.35 l=30
+Xdivider_bottom TRIP VREF VSS sky130_fd_pr__res_high_po w=0.35 l=10
 
 * comparator, on only while GO is high
-Xtail TAIL GO VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* tail 0.42/0.5, four times the first one's current, so the first stage slews in about
+* 0.15 ns less at ss
+Xtail TAIL GO VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xin_replica MIRROR RBL_REP TAIL VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xin_reference OUT VREF TAIL VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xin_reference OUT TRIP TAIL VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xload_diode MIRROR MIRROR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xload_mirror OUT MIRROR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * holds OUT high while idle, so the second stage draws nothing
 Xidle OUT GO VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* second stage: OUT falls once RBL_REP is below VREF
+* second stage: OUT falls once RBL_REP is below the trip level
+* The load scales with the tail (0.42/1 against 0.42/4 before), which keeps the second
+* stage's own trip within about 85 mV of the first stage's at every corner.
 Xgain RISE OUT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.0 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xgain_load RISE VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4.0 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xgain_load RISE VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xout RISE VSS VSS VDD VDD SWUNG sky130_fd_sc_hd__buf_1
 
 * estimated wire loads
 Crbl_rep_wire RBL_REP VSS 2f
 Cout_wire OUT VSS 1f
+Ctrip_wire TRIP VSS 1f
 .ends replica_sense

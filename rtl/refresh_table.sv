@@ -3,10 +3,10 @@
 // Data: tools/detector_study.csv
 // Data: tools/retention.csv
 // Data: tools/search_error.csv
-// Window: 5 codes, 1 + 3 x 1.218 rounded up
+// Window: 2 codes, 1 + 3 x 0.168 rounded up
 // Search error: 1 code, the largest |search_code - study_code| of 3 rows in tools/search_error.csv
-// Flip sigma: 1.218 LSB, the widest spread at one condition of the mismatch samples in tools/detector_study.csv (10 samples of tt/nom at 1.8 V, 27 C)
-// Interval = shortest 105 C retention of the dies whose code span comes within 5 of the code, over 3.217, in 50 MHz cycles
+// Flip sigma: 0.168 LSB, the widest spread at one condition of the mismatch samples in tools/detector_study.csv (12 samples of tt/nom at 1.62 V, -40 C)
+// Interval = shortest 105 C retention of the dies whose code span comes within 2 of the code, over 3.217, in 50 MHz cycles
 `timescale 1ns / 1ps
 
 module refresh_table (
@@ -20,35 +20,35 @@ module refresh_table (
       5'd0: interval = 16'd485;  // 31.26 us, read by no die, shortest of all
       5'd1: interval = 16'd485;  // 31.26 us, read by no die, shortest of all
       5'd2: interval = 16'd485;  // 31.26 us, read by no die, shortest of all
-      5'd3: interval = 16'd485;  // 31.26 us, sf/nom
-      5'd4: interval = 16'd485;  // 31.26 us, sf/nom
-      5'd5: interval = 16'd485;  // 31.26 us, sf/nom
-      5'd6: interval = 16'd485;  // 31.26 us, sf/nom
-      5'd7: interval = 16'd485;  // 31.26 us, sf/nom
-      5'd8: interval = 16'd485;  // 31.26 us, sf/nom
-      5'd9: interval = 16'd485;  // 31.26 us, sf/nom
-      5'd10: interval = 16'd485;  // 31.26 us, sf/nom
+      5'd3: interval = 16'd485;  // 31.26 us, read by no die, shortest of all
+      5'd4: interval = 16'd485;  // 31.26 us, read by no die, shortest of all
+      5'd5: interval = 16'd485;  // 31.26 us, read by no die, shortest of all
+      5'd6: interval = 16'd485;  // 31.26 us, read by no die, shortest of all
+      5'd7: interval = 16'd485;  // 31.26 us, read by no die, shortest of all
+      5'd8: interval = 16'd485;  // 31.26 us, read by no die, shortest of all
+      5'd9: interval = 16'd485;  // 31.26 us, read by no die, shortest of all
+      5'd10: interval = 16'd485;  // 31.26 us, read by no die, shortest of all
       5'd11: interval = 16'd485;  // 31.26 us, sf/nom
       5'd12: interval = 16'd485;  // 31.26 us, sf/nom
       5'd13: interval = 16'd485;  // 31.26 us, sf/nom
       5'd14: interval = 16'd485;  // 31.26 us, sf/nom
       5'd15: interval = 16'd485;  // 31.26 us, sf/nom
       5'd16: interval = 16'd485;  // 31.26 us, sf/nom
-      5'd17: interval = 16'd485;  // 31.26 us, sf/nom
-      5'd18: interval = 16'd504;  // 32.49 us, ff/low to sf/nom at 0.93
-      5'd19: interval = 16'd524;  // 33.77 us, ff/low to sf/nom at 0.87
-      5'd20: interval = 16'd545;  // 35.09 us, ff/low to sf/nom at 0.80
-      5'd21: interval = 16'd566;  // 36.47 us, ff/low to sf/nom at 0.73
-      5'd22: interval = 16'd589;  // 37.9 us, ff/low to sf/nom at 0.67
-      5'd23: interval = 16'd612;  // 39.39 us, ff/low to sf/nom at 0.60
-      5'd24: interval = 16'd636;  // 40.94 us, ff/low to sf/nom at 0.53
-      5'd25: interval = 16'd661;  // 42.55 us, ff/low to sf/nom at 0.47
-      5'd26: interval = 16'd687;  // 44.22 us, ff/low to sf/nom at 0.40
-      5'd27: interval = 16'd714;  // 45.96 us, ff/low to sf/nom at 0.33
-      5'd28: interval = 16'd742;  // 47.77 us, ff/low to sf/nom at 0.27
-      5'd29: interval = 16'd771;  // 49.64 us, ff/low to sf/nom at 0.20
-      5'd30: interval = 16'd801;  // 51.6 us, ff/low to sf/nom at 0.13
-      5'd31: interval = 16'd833;  // 53.62 us, ff/low to sf/nom at 0.07
+      5'd17: interval = 16'd534;  // 34.42 us, ff/low to sf/nom at 0.83
+      5'd18: interval = 16'd589;  // 37.9 us, ff/low to sf/nom at 0.67
+      5'd19: interval = 16'd648;  // 41.74 us, ff/low to sf/nom at 0.50
+      5'd20: interval = 16'd714;  // 45.96 us, ff/low to sf/nom at 0.33
+      5'd21: interval = 16'd786;  // 50.61 us, ff/low to sf/nom at 0.17
+      5'd22: interval = 16'd866;  // 55.73 us, ff/low
+      5'd23: interval = 16'd1028;  // 66.15 us, ff/low to fs/nom at 0.33
+      5'd24: interval = 16'd1220;  // 78.53 us, ff/low to fs/nom at 0.67
+      5'd25: interval = 16'd1448;  // 93.22 us, fs/nom
+      5'd26: interval = 16'd485;  // 31.26 us, read by no die, shortest of all
+      5'd27: interval = 16'd485;  // 31.26 us, read by no die, shortest of all
+      5'd28: interval = 16'd485;  // 31.26 us, read by no die, shortest of all
+      5'd29: interval = 16'd485;  // 31.26 us, read by no die, shortest of all
+      5'd30: interval = 16'd485;  // 31.26 us, read by no die, shortest of all
+      5'd31: interval = 16'd485;  // 31.26 us, read by no die, shortest of all
     endcase
   end
 

@@ -42,3 +42,28 @@ def test_missing_or_doubled_device_fails():
 
 def test_no_array_in_netlist():
     assert margin.array_text(".subckt sense_column A B\n.ends\n") is None
+
+
+def test_bad_deck_argument_fails_before_any_run(capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert margin.main(["benches/margin.py"]) == 1
+    assert "not an ngspice deck" in capsys.readouterr().err
+    assert margin.main(["benches/margin.sp", "benches/hold_disturbed.sp"]) == 1
+    assert "one deck at most" in capsys.readouterr().err
+
+
+def test_missing_deck_or_environment_fails(capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert margin.main(["benches/nonexistent.sp"]) == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
+    monkeypatch.setenv("SIGNOFF_DIR", "/tmp")
+    monkeypatch.setenv("SIGNOFF_HEADER", "/nonexistent/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/nonexistent/netlist.spice")
+    assert margin.main(["benches/nonexistent.sp"]) == 1
+    assert "nonexistent" in capsys.readouterr().err
+
+
+def test_both_decks_carry_the_device_marks():
+    for deck in ("margin.sp", "hold_disturbed.sp"):
+        text = (ROOT / "benches" / deck).read_text()
+        assert "@LEAKY_DEVICE[delvto]" in text and "@WEAK_DEVICE[delvto]" in text, deck

@@ -35,8 +35,8 @@ access and bit errors are judged on the same netlist that the whole macro uses.
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
 All inputs are sampled on the rising edge of CLK: ADDR, WE, RE, REF and EN by kit
-dfxtp flops, D by kit dlxtn latches that close while CLK is high. A refresh also
-updates Q with the refreshed word. A write leaves Q alone.
+dfxtp flops, D by a latch in each write driver that closes while CLK is high in a write
+cycle. A refresh also updates Q with the refreshed word. A write leaves Q alone.
 
 Probe names for benches (the instance of mem_core is called xmem):
 
@@ -73,11 +73,12 @@ so no read device conducts. A read runs like this:
 1. The clock edge sets the START flop and the decoded address settles.
 2. PRE_N rises (precharge off), GO_READ turns on the replica comparator, and RWL_EN
    pulls the selected RWL to 0 V. That RWL also reads the row's own replica cell.
-3. Each RBL holding a 1 falls. RBL_REP falls with the replica cell's current, and
-   since the replica bitline carries about 1.6 times a column's capacitance it falls
-   more slowly than a data column reading a 1 of the same age.
-4. When RBL_REP crosses VREF, the comparator in replica_sense raises SWUNG. SENSED is
-   set and held, RWL_EN falls and SAE rises. If the replica never swings (a row never
+3. Each RBL holding a 1 falls. RBL_REP, which carries a column's load, falls with the
+   replica cell's current like a data column reading a 1 of the same age.
+4. When RBL_REP crosses the trip level, a quarter of the way from VREF to VDD (VDD - 150
+   mV, from a resistor divider switched on by GO_READ), the comparator in replica_sense
+   raises SWUNG. SENSED is set and held, RWL_EN falls and SAE rises, two inverting
+   stages after SWUNG. If the replica never swings (a row never
    written, or held past its retention), the falling CLK edge sets SENSED instead.
 5. Each StrongARM latch compares RBL with its own sampled copy of VREF. OUT_ONE
    falls for RBL below the reference and sets the SR latch, so Q goes high for a
@@ -91,7 +92,9 @@ replica cell holds a 1 exactly as old as the word beside it, with the same stora
 node, the same coupling from RWL and the same leakage. A stored 1 that has lost its
 write boost, or that RWL has coupled down, therefore slows the replica as much as
 the data, and SAE waits for it. We do not time SAE with an inverter on RBL_REP,
-because its trip point moves with the corner.
+because its trip point moves with the corner. The trip level is set by resistor ratio
+for the same reason: a width imbalance in the comparator's pair moved it by 60 to over
+200 mV between corners.
 
 Before the read, each column's reference pfet (gated by PRE_N) has copied VREF
 onto a 15.7 fF MIM capacitor. While the latch fires both inputs float and take a
@@ -100,7 +103,14 @@ similar kick from it (see doc/notes/sense-kickback.md).
 ## Write
 
 A write opens a window from the clock edge. WWL of the addressed row is pulled to
-0 V and every WBL is driven with its D bit by a kit a22o. The window is eight kit
+0 V and every WBL is driven with its D bit by a kit a22o.
+
+Each D bit is held by a ten-transistor latch (a clocked inverter, an inverter and a clocked
+inverter back) that is transparent while WCLK is low. ctrl_timing makes WCLK_N with a nand2 of
+CLK and the WE pin, held by a kit dlxtn while CLK is low, and WCLK with an inverter after it. CLK
+therefore reaches the latches only in write cycles, and reads and refreshes leave them still.
+The latches close on WCLK_N, one gate after CLK, because the access bench changes D 1 ns after
+the edge (doc/notes/write-latch-hold.md). The window is eight kit
 dlygate4sd3 cells long. At its end WWL returns to VDD first, and every WBL returns
 to 0 V one delay cell later, so a written 1 is never pulled down through a write
 device that is still on. The window and the return of WBL do not depend on CLK, so
@@ -122,25 +132,33 @@ path. The array and the sense columns are extracted (build/layout/), the rest is
 
 | Event | ss, 1.62 V, -40 C |
 |---|---|
-| Q valid after a read of a 0 (VDD/2 at the Q pin) | 5.64 ns |
-| SAE in a refresh | 3.99 ns |
-| WWL back at VDD after a write | 4.50 ns |
-| WBL back to 0 V after a write (10% of VDD) | 5.04 ns |
-| WWL back at VDD after a refresh | 7.64 ns |
-| WBL back to 0 V after a refresh | 8.13 ns |
+| Q valid after a read of a 0 (VDD/2 at the Q pin) | 5.47 ns |
+| SAE in a refresh | 3.84 ns |
+| WWL back at VDD after a write | 4.35 ns |
+| WBL back to 0 V after a write (10% of VDD) | 4.97 ns |
+| WWL back at VDD after a refresh | 7.50 ns |
+| WBL back to 0 V after a refresh | 7.99 ns |
 
-A fresh 1 swings about 1.2 V by SAE at ss, because the comparator and the SAE buffer take
-about a nanosecond after RBL_REP crosses VREF, while a boosted 1 falls fast when cold. A fresh 0
-swung 92 mV there, which leaves it 110 mV of margin. The D latches reopen when CLK falls, so CLK
+These are 0.07 to 0.17 ns earlier than with the kit dlxtn data latches (5.64, 3.99, 4.50, 5.04,
+7.64 and 8.13 ns from the same bench on the netlist before), most likely because the internal
+memory clock no longer drives sixteen latch clock pins.
+
+A fresh 1 still swings 1.1 to 1.2 V by SAE at ss and sf, because a boosted 1 falls about 1 V/ns
+when cold and the comparator and SAE gates take 0.7 to 0.9 ns after the replica trips. Until the
+trip level, the faster comparator and the shorter SAE path came in (doc/notes/ss-cold-zero-swing.md),
+a refresh there could write a 0 back as a 1. On the integrated netlist the access bench at ss read 4.65 ns
+to Q and left a fresh 0 136.3 mV of margin (run of the read-path and write-clock changes together,
+array and columns extracted). The D latches reopen when CLK falls, so CLK
 must stay high until WBL has returned after a write, which a 50% duty cycle at 50 MHz gives. A
 read whose replica has not crossed VREF by the falling edge is sensed at that edge.
 
 ## Read window
 
 The replica cell of the row being read holds a 1 exactly as old as the word's 1s, so a data 1
-and the replica draw the same current. The replica bitline has about 1.6 times a column's
-capacitance, so when it crosses VREF a data 1 has swung about 1.6 times VDD - VREF, and the
-delay from the crossing to SAE adds to both. A 0 swings by the same time in the ratio of its read
+and the replica draw the same current. The replica bitline carries a column's load, so when it
+trips a data 1 has swung about 150 mV, and the delay from the trip to SAE adds to both. The 1s
+keep 300 mV or more of margin at every corner, so the 0 is always the worst read and the trip is
+placed early. A 0 swings by the same time in the ratio of its read
 current to a 1's. Retention therefore ends when a 0 has risen far enough, or a 1 has sunk far
 enough, that its column no longer clears the sampled reference by the limit below at SAE.
 
@@ -197,11 +215,36 @@ safety factor (3.2), so its intervals run from 9.7 to 16.7 us.
 ## Power
 
 From `signoff sim signoff/rasp_keeper.toml power --corner tt` (array and columns extracted, the
-rest schematic): one refresh sweep of all 1s takes 128.0 pJ against the specification's 100 pJ,
-and the idle current with the detector off and CLK stopped is 0.017 uA against 0.25 uA. The sweep
-was 77.3 pJ with the first sense latch. The enlarged latch (doc/notes/sense-offset.md) charges
-about 40 fF of its own nodes a decision, about 45 pJ a sweep, and the 1s swing further before SAE
-than they did. The row stands in signoff/pending.
+rest schematic): one refresh sweep of all 1s took 128.0 pJ in the CI run against the
+specification's 100 pJ, and the idle current with the detector off and CLK stopped was 0.017 uA
+against 0.25 uA. The sweep was 77.3 pJ with the first sense latch. The enlarged latch
+(doc/notes/sense-offset.md) charges about 40 fF of its own nodes a decision, and the 1s swing
+further before SAE than they did.
+
+A copy of the bench with a 0 V source in the supply of each part splits the sweep as below (tt,
+array and columns extracted, doc/notes/refresh-energy-breakdown.md). The first column is the
+netlist with kit dlxtn data latches on CLK, the second the present write clock.
+
+| Part | pJ a sweep, before | after |
+|---|---|---|
+| sense columns | 49.2 | 49.2 |
+| RWL drivers, which recharge the swung RBLs through the cells | 14.0 | 13.9 |
+| WBL drivers | 14.1 | 14.1 |
+| read sequence in ctrl_timing | 14.2 | 14.2 |
+| write window gates, WBL enables, WBL_REP buffer | 6.3 | 6.3 |
+| replica comparator | 6.0 | 6.0 |
+| window delay chain | 4.9 | 4.9 |
+| predecoders | 3.4 | 3.4 |
+| input registers | 3.2 | 3.1 |
+| write data latches | 3.3 | 0.02 |
+| write clock | | 0.2 |
+| memory clock gate | 3.0 | 2.1 |
+| WWL drivers | 2.2 | 2.2 |
+| START flop and command decode | 2.3 | 2.3 |
+| input and output buffers, detector | 2.0 | 2.0 |
+| total | 127.9 | 123.8 |
+
+The idle current in the second run was 0.031 uA. The row stands in signoff/pending.
 
 ## Sizes
 
@@ -217,21 +260,31 @@ than they did. The row stands in signoff/pending.
 | RBL precharge, reference sample | 1/0.15 | |
 | VREF decoupling | 20 x 25 MIM, 1 pF | 16 latches firing together |
 | column reference hold | 2.8 x 2.8 MIM, 15.7 fF | close to the RBL capacitance |
-| replica bitline extra load | 2.2 x 2.2 MIM | about 0.6 of a column's capacitance |
-| replica comparator pair | 1/0.3 nfet, 0.42/2 tail | about 20 uA while GO_READ is high |
+| replica comparator pair | 1/0.3 nfet, 0.42/0.5 tail | fast enough at ss; on only while GO_READ is high |
+| replica trip divider | res_high_po 0.35/30 and 0.35/10, 0.42/0.15 pfet switch | VDD - 150 mV by ratio, about 5 uA while GO_READ is high |
+| replica second-stage load | 0.42/1 nfet | keeps the second stage's trip near the first's |
 | replica comparator mirror and second stage | pfet_01v8_lvt 1/0.35, 2/0.35 | headroom at ss (doc/notes/replica-comparator-headroom.md) |
 
 In the schematic the wire loads are estimated capacitors: 10 fF on each RBL, WBL and the
-replica bitlines, 12 fF on each RWL and WWL, 20 fF on SAE and PRE_N, 16 fF on each WBL enable
-and 0.5 to 1 fF on the latch nodes. The array and the sense columns are drawn
+replica bitlines, 12 fF on each RWL and WWL, 20 fF on SAE and PRE_N, 16 fF on each WBL enable,
+WCLK and WCLK_N, and 0.5 to 1 fF on the latch nodes. The array and the sense columns are drawn
 (doc/layout.md), and every bench that reads the memory simulates them as extracted.
 
 ## Simulation
 
-mem_core has 2,016 transistors: 544 in the array and its replica column, 21 in each sense
-column, 28 in each write driver, 224 in wl_driver, 450 in ctrl_timing and 14 in replica_sense.
-The count did not come down toward the 1,500 we aimed at. The run time did, because the
-whole-macro deck now sets `set xtrtol=4`. ngspice otherwise cuts trtol to 1 for the whole
+mem_core has 1,918 transistors: 544 in the array and its replica column, 21 in each sense
+column, 20 in each write driver, 224 in wl_driver, 480 in ctrl_timing and 14 in replica_sense.
+It had 2,016 with the kit dlxtn data latches. That is still well above the 1,500 we aimed at.
+
+The whole-macro bench at tt (`signoff sim signoff/rasp_keeper.toml macro --corner tt`, array and
+columns extracted, detector at 517 transistors) took 41.9 minutes on one core of a busy machine
+and gave 0 bit errors, a sense margin of 120.7 mV, 91 calibration cycles and code 16. That run
+still made WCLK with a dlclkp_1 (doc/notes/write-latch-hold.md), so the present write clock has
+not been through the whole-macro bench. The bench spends its time in the 96 memory cycles, at
+140 to 230 time points each, while the holds cost almost nothing
+(doc/notes/macro-run-profile.md).
+
+The whole-macro deck sets `set xtrtol=4`. ngspice otherwise cuts trtol to 1 for the whole
 transient as soon as a d_cosim or bridge device is in the deck. Decks without XSPICE devices that
 read the memory still set `.option trtol=1`, because the StrongARM decides within tens of
 picoseconds (doc/notes/latch-timestep.md). The comparison of one tt run under each setting is in

@@ -18,3 +18,7 @@ proportional to absolute temperature and cancels U_T only in the flip current's 
 Not done in this cut. A gate drive for the reference side that carries the units' own
 temperature slope, or a PTAT term in the threshold difference, would be the next step. The
 refresh table must meanwhile take every code that any temperature produces.
+
+The resized detector drifts less. At tt and 1.62 V its flip
+point goes from 18.65 LSB at -40 C to 15.41 LSB at 105 C (tools/detector_study.csv), 3.2 LSB
+against a tt to ff distance of 1.1 to 1.3 LSB at 27 C. That still misses the stretch target.

@@ -18,3 +18,17 @@ The mirror and the second stage are pfet_01v8_lvt devices, which leave the pair 
 every corner, and the tail is a 0.42 by 2 um nfet (about 20 uA, only while GO_READ is high). A
 ramp of 0.1 V/ns on RBL_REP now trips it 44 to 81 mV below VREF over the five corners (scratch
 runs of the block alone).
+
+## Later change: faster and earlier
+
+The comparator was too slow for the cold corners (doc/notes/ss-cold-zero-swing.md), so its tail
+went to 0.42/0.5 and the second stage's load to 0.42/1, which kept the lvt devices' headroom.
+The second stage's own trip moves with the tail current, and at the new sizes a ramp of 0.02 V/ns
+alone tripped it 11 mV below to 83 mV above its reference (ss, ff, fs, sf; scratch runs of the
+block alone). A larger tail without the stronger load tripped 52 mV above at ff, and a width
+ratio in the input pair moved the trip by 60 to over 200 mV between corners, so neither sets the
+level. The reference input now takes a level a quarter of the way from VREF to VDD, from two
+matched res_high_po strips (30 and 10 um long, 0.35 um wide) that a pfet connects to VDD only
+while GO is high. With the second stage's spread the trip lies 67 to 160 mV below VDD, so even at
+sf it sits about seven times our estimate of the pair's offset sigma (9 mV for 1 by 0.3 um)
+below the precharge level.
