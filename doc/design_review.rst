@@ -135,10 +135,13 @@ records (L1 to L10), and the revised plan was read once more (V1 to V5).
        past VREF. At fs every 1 was lost after one hold.
      - serious
      - One replica cell a row on that row's wordlines, written to 1 with its row; SAE from a
-       comparator of RBL_REP against VREF (``circuits/replica_sense.sp``), and at the falling CLK
-       edge at the latest; the replica bitline carries about 1.6 columns of capacitance.
-     - margin bench (row read_margin_leaky_cell) at fs and ff; macro bench (rows bit_errors,
-       sense_margin) at every corner
+       comparator of RBL_REP against a trip level at VDD - 150 mV, set by a resistor divider from
+       VREF (``circuits/replica_sense.sp``), and at the falling CLK edge at the latest. A first
+       version tripped at VREF with 1.6 columns of load on the replica bitline, and at ss and sf
+       cold its late SAE let refreshes write 0s back as 1s (``doc/notes/ss-cold-zero-swing.md``).
+     - margin bench (row read_margin_leaky_cell) at fs and ff; read_swing bench (row
+       cold_zero_margin, not yet met) at ss and sf; macro bench (rows bit_errors, sense_margin)
+       at every corner
    * - L2
      - The table rested on a 1-retention from a DC map of a forced storage node.
      - serious
@@ -158,13 +161,15 @@ records (L1 to L10), and the revised plan was read once more (V1 to V5).
      - The detector's 40 samples read 13 to 17 against a spread of 1 LSB.
      - serious
      - Matched area on the groups that set the flip point, from a sensitivity run
-       (``doc/detector.md``).
+       (``doc/detector.md``). All 40 samples now read 16.
      - detector bench, 40 samples (rows detector_mismatch_high and _low)
    * - L5
      - A code rising with temperature would break the cold-calibration argument.
      - moderate
      - The code must fall as the die warms, at every process.
-     - ``tests/test_detector_study.py`` on the study's CSV
+     - ``tests/test_detector_study.py`` on the study's CSV. The code never rises; the stricter
+       test on the flip point fails at sf between 60 and 105 C and stays in as a listed miss
+       (``doc/notes/detector-sf-hot-rise.md``)
    * - L6
      - What the code measures was not stated.
      - moderate
@@ -189,7 +194,9 @@ records (L1 to L10), and the revised plan was read once more (V1 to V5).
      - The whole-macro bench took 81 to 93 minutes a corner because XSPICE forces trtol to 1.
      - serious
      - ``set xtrtol=4`` in the whole-macro deck, with the latch nodes given wire capacitance,
-       checked against a trtol = 1 run.
+       checked against a trtol = 1 run. The bench still takes about 40 minutes a corner, three
+       quarters of it in device evaluation (``doc/notes/macro-run-profile.md``), and stands in
+       ``signoff/pending``.
      - ``doc/runs.md``: the two tt runs side by side, and each bench's time in the CI run
    * - L10
      - The pending list lacked several open cases.
@@ -218,8 +225,9 @@ records (L1 to L10), and the revised plan was read once more (V1 to V5).
    * - V4
      - Six whole-macro runs at 30 minutes do not fit CI on 2 cores.
      - serious
-     - The whole-macro bench near 20 minutes a corner; crossings are make targets; the replica
-       fault aims at the short margin bench.
+     - The whole-macro bench near 20 minutes a corner (not reached, see L9); crossings are make
+       targets (``make crossings``, ``signoff/crossings.toml``); the replica fault aims at the
+       short margin bench.
      - each bench's time in ``doc/runs.md``
    * - V5
      - Checks that met the words only: a table test built by the same rule, a read after a few

@@ -45,29 +45,35 @@ Rows not met, and parts not built yet, are listed in `signoff/pending`.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| Bit errors, checkerboard and inverse, calibrated refresh | 0 at every corner | 0 at tt, ff and fs; 72 at ss and 256 at sf (not met) | macro, every corner, extracted |
-| Bit errors, calibrated at -40 C, held and read at 105 C | 0 at ff | 0 (cold code 26, interval 13.74 us, sense margin 118.0 mV; hot code 15) | coldcal, ff, extracted |
-| Sense margin at the end of the calibrated interval | at least 50 mV at ff | 119.5 mV; 119.2 mV at tt, 163.3 mV at fs | macro, ff, extracted |
-| Read access, CLK pin to Q pin | at most 6 ns at ss | 5.64 ns | access, ss, extracted |
-| Calibration, cycles after reset release | at most 100 | 91 at tt, ss, ff and fs | macro, extracted |
-| Refresh sweep energy | at most 100 pJ at tt | 128.0 pJ (not met) | power, tt (all 1s), extracted |
-| Idle current, detector disabled, CLK stopped | at most 0.25 uA at tt | 0.017 uA | power, tt, extracted |
-| Detector code, ss / tt / ff at 27 C | 1 to 30, at least 1 LSB apart | 12 / 15 / 18 | detector, schematic |
-| Detector code spread over 40 mismatch samples | at most 1 LSB | 4 LSB, codes 13 to 17 (not met) | detector, tt, 40 samples, schematic |
-| Bias start-up to 1% of I0 at code 16 | at most 240 ns | 149.6 to 219.1 ns | startup, every corner, schematic |
+| Bit errors, checkerboard and inverse, calibrated refresh | 0 at every corner | 0 at tt, ss, ff, sf and fs (codes 16, 17, 16, 14, 18; intervals 485 to 589 cycles) | macro, every corner, extracted |
+| Bit errors, calibrated at -40 C, held and read at 105 C | 0 at ff | 0 (cold code 20, interval 14.28 us, sense margin 132.5 mV; hot code 16) | coldcal, ff, extracted |
+| Sense margin at the end of the calibrated interval | at least 50 mV at ff | 133.6 mV; 135.7 mV at tt, 170.7 mV at fs, 72.5 mV at ss, 50.0 mV at sf | macro, ff, extracted |
+| Read access, CLK pin to Q pin | at most 6 ns at ss | 4.65 ns | access, ss, extracted |
+| Calibration, cycles after reset release | at most 100 | 91 at every corner | macro, extracted |
+| Refresh sweep energy | at most 100 pJ at tt | 129.3 pJ (not met) | power, tt (all 1s), extracted |
+| Idle current, detector disabled, CLK stopped | at most 0.25 uA at tt | 0.031 uA | power, tt, extracted |
+| Detector code, ss / tt / ff at 27 C | 1 to 30, at least 1 LSB apart | 15 / 16 / 17 | detector, schematic |
+| Detector code spread over 40 mismatch samples | at most 1 LSB | 0 LSB, every sample reads 16 | detector, tt, 40 samples, schematic |
+| Bias start-up to 1% of I0 at code 16 | at most 240 ns | 79.7 to 207.6 ns | startup, every corner, schematic |
 | Loop one code below the flip, hold ratio | at least 0.9 | 0.99999 to 1 | loop, every corner, schematic |
-| Loop two codes above the flip, off ratio | at most 0.1 | 0.017 to 0.033 | loop, every corner, schematic |
+| Loop two codes above the flip, off ratio | at most 0.1 | 0.047 to 0.078 | loop, every corner, schematic |
 | Calibrated interval at 105 C, tt / ff (stretch, ratio 2) | none | 9.7 / 9.7 us, ratio 1 | detector, tt at 105 C and ff |
 | Model retention against transistors | within 20% | not built | |
 | Calibration logic bench, reset test, flow | 0 failures, 0 unknowns, no violation or negative slack | not built | |
-| Worst margin after the longest interval, 4.5 sigma leaky 1 and high 0 (project row) | at least 90 mV at fs and ff | 172.1 mV at fs, 137.7 mV at ff | margin, extracted |
+| Worst margin after the longest interval (29 us), 4.5 sigma leaky 1 and high 0 (project row) | at least 90 mV at fs and ff | 176.5 mV at fs, 146.7 mV at ff | margin, extracted |
+| Worst fresh 0 margin through a refresh and a read, cold (project row) | at least 90 mV at ss and sf | 88.9 mV at ss, 65.3 mV at sf (not met) | read_swing, extracted |
 | Sense latch offset sigma, 40 samples (project row) | at most 10 mV at ff | 8.09 mV | sense_offset, ff, extracted column |
-| gc_array: DRC, LVS, far read ratio | 0, match, at least 2 | 0, match, 11.2 (sf) to 66.8 (fs) | signoff/gc_array.toml |
+| gc_array: DRC, LVS, far read ratio | 0, match, at least 2 | 0, match, 11.5 (sf) to 54.6 (fs) | signoff/gc_array.toml |
 | sense_column: DRC, LVS, SAE to Q at 50 mV | 0, match, at most 1.5 ns | 0, match, 0.54 to 1.03 ns | signoff/sense_column.toml |
 
+The stretch ratio (interval of a typical die over a fast one, both calibrated at 105 C) is 1:
+calibrated at 105 C, tt reads 15 and ff 16, and the table gives every code from 11 to 16 the sf
+die's 485 cycles, because the window of two codes around the sf span reaches them (doc/logic.md).
+
 The array with its replica column is 1048.6 um2 and one sense column 157.5 um2 (16 of them
-2520 um2), from signoff's layout figures. The detector is not drawn. Estimated as four times
-its device area at the first-cut sizes, it would take about 1,500 um2.
+2520 um2), from signoff's layout figures. The detector is not drawn. Its devices take about 4,000 um2 at the
+sizes that matching needs (495 transistors, doc/detector.md), so at four times its device area it
+would take about 16,000 um2, four times the array and its sense columns.
 
 ## How it works
 
@@ -82,8 +88,8 @@ the whole detector off and clamps its loop at zero. The memory clock stays gated
 The host refreshes every word once per INTERVAL with REF commands (16 cycles a sweep). A read
 pulls the addressed RWL low. Each row has its own replica cell, written to 1 with every write and
 refresh of that row, so it ages with the word it times. A comparator fires the sense latches when
-the replica bitline, which carries about 1.6 times a column's capacitance, crosses VREF, and the
-falling CLK edge fires them at the latest. Writes and the write-back of a refresh are self-timed
+the replica bitline, loaded like a data column, falls a quarter of the way from VDD to VREF, and
+the falling CLK edge fires them at the latest. Writes and the write-back of a refresh are self-timed
 from the rising clock edge, so WWL and WBL are released whatever CLK does next.
 
 | Port | Direction | Function |
@@ -120,12 +126,16 @@ item that failed is listed in `signoff/pending`.
 | `make test` | the CI test: builds the logic and the layouts, runs the pytest tests, then `signoff run` on signoff/rasp_keeper.toml, signoff/gc_array.toml and signoff/sense_column.toml |
 | `python3 tools/retention.py --jobs 3` | the retention study behind tools/retention.csv (about 40 minutes on 3 cores) |
 | `make table` | rtl/refresh_table.sv from the detector study, the retention study and tools/search_error.csv |
+| `make -k -j4 crossings` | the shortest bench of each block at the crossings in signoff/crossings.toml, outside CI (build/crossings/) |
+| `make coldcal-crossings`, `make hold-disturbed` | coldcal at ff with 1.62 V and at fs; a word held at sf, 105 C while another is written with 1s every cycle (hours) |
 
 `.ci/run` installs what the tests need (pytest and NumPy from PyPI, make and patch from Debian),
 checks that the machine image's tools are there (ngspice, Icarus, signoff, Magic) and calls
-`make test`. The last CI run took 47 minutes on 8 cores. Each whole-macro corner takes
-35 to 41 minutes there, twice the 20 minutes planned, and the sum of bench time is about 280
-minutes, so a 2-core machine would not finish within CI's 120 minutes (doc/runs.md).
+`make test`. The last CI run took 58 minutes on 8 cores, with other runs beside it. Each
+whole-macro corner took 42 to 53 minutes there, more than twice the 20 minutes planned, and the
+sum of bench time is about 430 minutes, so a 2-core machine would not finish within CI's 120
+minutes (doc/runs.md). Each run of a memory bench holds about 2.1 GB, so eight at once need about
+17 GB of memory.
 
 ## Layout of the repository
 

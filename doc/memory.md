@@ -132,23 +132,23 @@ path. The array and the sense columns are extracted (build/layout/), the rest is
 
 | Event | ss, 1.62 V, -40 C |
 |---|---|
-| Q valid after a read of a 0 (VDD/2 at the Q pin) | 5.47 ns |
-| SAE in a refresh | 3.84 ns |
+| Q valid after a read of a 0 (VDD/2 at the Q pin) | 4.65 ns |
+| Q valid after a read of a 1 | 4.40 ns |
+| SAE in a refresh | 3.38 ns |
 | WWL back at VDD after a write | 4.35 ns |
-| WBL back to 0 V after a write (10% of VDD) | 4.97 ns |
-| WWL back at VDD after a refresh | 7.50 ns |
-| WBL back to 0 V after a refresh | 7.99 ns |
+| WBL back to 0 V after a write (10% of VDD) | 4.90 ns |
+| WWL back at VDD after a refresh | 7.03 ns |
+| WBL back to 0 V after a refresh | 7.52 ns |
 
-These are 0.07 to 0.17 ns earlier than with the kit dlxtn data latches (5.64, 3.99, 4.50, 5.04,
-7.64 and 8.13 ns from the same bench on the netlist before), most likely because the internal
-memory clock no longer drives sixteen latch clock pins.
+These come from the CI run of commit cfaf6f1 (doc/runs.md). With the first replica trip at VREF
+and the kit dlxtn data latches the same bench read 5.64, 3.99, 4.50, 5.04, 7.64 and 8.13 ns
+for the rows other than the read of a 1.
 
 A fresh 1 still swings 1.1 to 1.2 V by SAE at ss and sf, because a boosted 1 falls about 1 V/ns
 when cold and the comparator and SAE gates take 0.7 to 0.9 ns after the replica trips. Until the
 trip level, the faster comparator and the shorter SAE path came in (doc/notes/ss-cold-zero-swing.md),
-a refresh there could write a 0 back as a 1. On the integrated netlist the access bench at ss read 4.65 ns
-to Q and left a fresh 0 136.3 mV of margin (run of the read-path and write-clock changes together,
-array and columns extracted). The D latches reopen when CLK falls, so CLK
+a refresh there could write a 0 back as a 1. In the same access run a fresh 1 swung 1215 mV and a fresh 0 65.9 mV by SAE, which left the 0
+136.3 mV of margin. The D latches reopen when CLK falls, so CLK
 must stay high until WBL has returned after a write, which a 50% duty cycle at 50 MHz gives. A
 read whose replica has not crossed VREF by the falling edge is sensed at that edge.
 
@@ -179,8 +179,11 @@ read_margin_leaky_cell, asks for 90 mV at fs and ff.
 | `signoff sim ... margin --corner fs`, schematic | fs, 1.62 V, 105 C | 168.3 mV | 176.4 mV | SAE at 10.51 ns, RWL back at 10.88 ns |
 | `signoff sim ... margin --corner ff`, schematic | ff, 1.98 V, 105 C | 121.8 mV | 136.8 mV | SAE at 10.33 ns, RWL back at 10.53 ns |
 | `signoff sim ... margin --corner fs`, array and columns extracted | fs, 1.62 V, 105 C | 167.1 mV | 175.5 mV | SAE at 10.58 ns, RWL back at 10.84 ns |
+| the same, with the trip at VDD - 150 mV and the write clock, held 29 us | fs, 1.62 V, 105 C | 176.5 mV | 182.6 mV | SAE at 10.48 ns, RWL back at 10.8 ns |
+| `signoff sim ... margin --corner ff`, trip at VDD - 150 mV, held 29 us, extracted | ff, 1.98 V, 105 C | 146.4 mV | | |
 
-These were held for 32 us. The row never written is sensed at the falling clock edge, 10 ns after
+The first three were held for 32 us with the replica tripping at VREF. In every run the worst
+read is a 0; the worst 1 kept 305.8 mV at fs and 492.5 mV at ff. The row never written is sensed at the falling clock edge, 10 ns after
 the rising one.
 
 ## Retention
@@ -210,14 +213,15 @@ and it then settles near VDD, where the write device's leak into WBL is matched 
 junction's leak from the well. A 0 rises through that same junction. At sf the slow write pfet
 leaves the highest 0 and the fast read nfet reads it best, so sf fails first. At fs the 0 starts
 lowest. The pulsed WBL shortens a 0's life by 1 to 5%. The table divides these by the 4.5 sigma
-safety factor (3.2), so its intervals run from 9.7 to 16.7 us.
+safety factor (3.2), so its intervals run from 9.7 to 29.0 us (485 to 1448 cycles).
 
 ## Power
 
 From `signoff sim signoff/rasp_keeper.toml power --corner tt` (array and columns extracted, the
-rest schematic): one refresh sweep of all 1s took 128.0 pJ in the CI run against the
-specification's 100 pJ, and the idle current with the detector off and CLK stopped was 0.017 uA
-against 0.25 uA. The sweep was 77.3 pJ with the first sense latch. The enlarged latch
+rest schematic): one refresh sweep of all 1s took 129.3 pJ in the CI run of commit cfaf6f1
+against the specification's 100 pJ, and the idle current with the detector off and CLK stopped
+was 0.031 uA against 0.25 uA. The sweep was 77.3 pJ with the first sense latch, 128.0 pJ with
+the enlarged one, and the replica trip change added about 5.5 pJ (its divider and larger tail). The enlarged latch
 (doc/notes/sense-offset.md) charges about 40 fF of its own nodes a decision, and the 1s swing
 further before SAE than they did.
 
@@ -272,9 +276,9 @@ WCLK and WCLK_N, and 0.5 to 1 fF on the latch nodes. The array and the sense col
 
 ## Simulation
 
-mem_core has 1,918 transistors: 544 in the array and its replica column, 21 in each sense
-column, 20 in each write driver, 224 in wl_driver, 480 in ctrl_timing and 14 in replica_sense.
-It had 2,016 with the kit dlxtn data latches. That is still well above the 1,500 we aimed at.
+mem_core has 1,925 transistors. Before the replica trip change it had 1,918: 544 in the array
+and its replica column, 21 in each sense column, 20 in each write driver, 224 in wl_driver, 480
+in ctrl_timing and 14 in replica_sense. It had 2,016 with the kit dlxtn data latches. That is still well above the 1,500 we aimed at.
 
 The whole-macro bench at tt (`signoff sim signoff/rasp_keeper.toml macro --corner tt`, array and
 columns extracted, detector at 517 transistors) took 41.9 minutes on one core of a busy machine

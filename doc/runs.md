@@ -6,6 +6,73 @@ every row at its corners; its figures are in the README and at the end of this p
 
 ## Design runs
 
+The runs below were made on the netlist that CI now runs, or on the state named beside them.
+"Read path" means the replica trip at VDD - 150 mV with the faster comparator and SAE path
+(doc/notes/ss-cold-zero-swing.md); "write clock" means the ten-transistor data latches clocked
+only in write cycles (doc/notes/write-latch-hold.md). The array and the sense columns are
+extracted in every memory run.
+
+| Run | Corner | Figures | Netlist |
+|---|---|---|---|
+| `signoff sim signoff/rasp_keeper.toml read_swing --corner ss` | ss, 1.62 V, -40 C | worst 0 margin 88.8 mV, no wrong read (-887 mV and 2 wrong reads before the read path) | read path |
+| the same at sf | sf, 1.62 V, -40 C | 66.4 mV, no wrong read (-878 mV and 4 wrong reads before) | read path |
+| `signoff sim signoff/rasp_keeper.toml macro --corner ss` | ss | 0 bit errors (72 before), sense margin 71.2 mV, 91 cycles, code 20, 38.8 minutes | read path, without the write clock |
+| `signoff sim signoff/rasp_keeper.toml margin --corner ff` | ff, 1.98 V, 105 C | 146.4 mV (a 0), the worst 1 492.5 mV, after 29 us | read path |
+| `signoff sim signoff/rasp_keeper.toml margin --corner fs` | fs, 1.62 V, 105 C | 176.5 mV then 182.6 mV back to back, worst 1 305.8 mV, row never written sensed at 10.48 ns | read path and write clock |
+| the same at fs with tests/faults/replica_inputs_swapped.patch applied to a copy | fs | -132.4 mV, so read_margin_leaky_cell fails | read path |
+| `signoff sim signoff/rasp_keeper.toml access --corner ss` | ss | 0 read errors, read access 4.65 ns, SAE in a refresh 3.38 ns, fresh 0 margin 136.3 mV | read path and write clock |
+| `signoff sim signoff/rasp_keeper.toml power --corner tt` | tt, 1.8 V, 27 C | sweep 133.5 pJ, idle 0.017 uA | read path, without the write clock |
+| a copy of the power bench with a 0 V source in each part's supply | tt | 123.8 pJ, split in doc/memory.md | write clock, without the read path |
+| `signoff sim signoff/rasp_keeper.toml macro --corner tt` with `set xtrtol=4` | tt | 0 bit errors, sense margin 120.72 mV, 22,896 time points, 41.9 minutes | write clock (first gate), without the read path |
+| the same with `set xtrtol=5` | tt | 0 bit errors, 121.94 mV, 19,971 points, 38.0 minutes; single columns moved by up to 47 mV, so the deck stays at 4 | the same |
+| `signoff sim signoff/rasp_keeper.toml detector --corner tt --samples 40 -j 1` | tt | every sample reads 16, so the spread is 0 LSB; 5,976 s on one core | resized detector, schematic |
+| `signoff sim signoff/rasp_keeper.toml detector --corner C --samples 0` | ss, tt, ff | codes 15, 16, 17 at 27 C | resized detector |
+| `signoff sim signoff/rasp_keeper.toml loop|startup --corner C` | every corner | hold ratio 1.000, off ratio 0.047 to 0.078; bias settles in 79.7 to 207.6 ns, and from a VDD ramp with DET_EN high in 11.5 to 125.1 ns | resized detector |
+
+The sensitivity run, the width-independent shift and the study of the resized detector are in
+doc/detector.md.
+
+## Crossings
+
+`make -k -j4 crossings` runs the shortest bench of each block at the crossings of
+signoff/crossings.toml (`signoff sim signoff/crossings.toml BENCH --corner C --samples 0 -j 1`,
+printed figures in build/crossings/). The run below was made on the netlist that CI runs, array
+and sense columns extracted, and was stopped before the access, detector, loop and startup benches
+had finished, because together with the CI run beside it the machine ran out of memory (each run
+of the memory benches holds about 2.1 GB).
+
+| Crossing | Process, supply, temperature, passives | bitcell read ratio | sense_offset without mismatch | margin, worst read after 29 us |
+|---|---|---|---|---|
+| ss_cold_high | ss, 1.98 V, -40 C, high | 60.5 | +40.0 mV | 89.1 mV, and the first read of the high 0 came out a 1 (read_errors 1) |
+| ss_low_rc | ss, 1.62 V, -40 C, low | 45.0 | -7.0 mV | 58.1 mV, no wrong read |
+| ff_hot_low | ff, 1.62 V, 105 C, low | 116.0 | -3.0 mV | 148.1 mV |
+| ff_high_rc | ff, 1.98 V, 105 C, high | 147.9 | +46.8 mV | 146.3 mV |
+| fs_hot_high | fs, 1.98 V, 105 C, nominal | 405.6 | +21.9 mV | 171.0 mV |
+
+For comparison, the sense_offset bench without mismatch reads -1.9 mV at ff, +17.9 mV at tt and
++28.3 mV at ss. Its offset moves by 35 to 49 mV between the low and the high capacitor corner at
+one process, so the kick of the latch onto its MIM reference hold and onto the driven bitline do
+not cancel. Two of the crossings miss the 90 mV read limit: ss with low resistors and capacitors
+(58.1 mV, where the bitlines carry less capacitance and a 0 swings further before SAE) and ss at
+1.98 V, where a 0 with 89 mV at SAE was read as a 1. Both stand in signoff/pending, with the
+crossings not yet run.
+
+## Disturbed hold
+
+`make hold-disturbed` runs benches/hold_disturbed.sp through benches/margin.py at sf, 1.98 V,
+105 C (signoff/crossings.toml): row 5 is written with 0x5555, its column 1 holding a 0 through a
+write device 4.5 sigma weaker and column 0 a 1 through one 4.5 sigma leakier, then row 6 is
+written with 0xFFFF on each of 850 cycles (17.0 us, longer than the 485 cycles the table gives an
+sf die), and row 5 is read. One run was made on the netlist before the replica trip change (the
+replica tripping at VREF with 1.6 columns of load; array and columns extracted), on one core in
+about 1 hour 45 minutes: worst margin 90.7 mV (a 0), no wrong read. It has not been repeated on
+the present netlist.
+
+## Earlier design runs
+
+These were made on the first replica read path (trip at VREF, replica bitline at 1.6 times a
+column's load) and the first table, whose longest interval was 17 us.
+
 | Run | Corner | Figures | Netlist |
 |---|---|---|---|
 | `signoff sim signoff/rasp_keeper.toml margin --corner fs` | fs, 1.62 V, 105 C | worst margin 168.3 mV, then 176.4 mV back to back; row never written sensed at 10.51 ns | schematic, 32 us hold |
@@ -39,27 +106,35 @@ reads were 161.7 and 163.8 mV at 7 and 1.
 
 ## CI run on a clean clone
 
-`HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone of commit 872de7a, on 8 cores, with a
-detector study running beside it on 3 cores. It took 47 minutes and ended in SIGNOFF FAIL for
-signoff/rasp_keeper.toml, because the whole-macro bench at sf passed its 45-minute limit (the
-limit is now 70 minutes, and sf was run again on its own, as the table shows). gc_array and sense_column gave
-SIGNOFF PASS. The array and the sense columns are extracted in every run below.
+`HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone of commit cfaf6f1, on 8 cores. It took
+58 minutes, with one design run of the crossings beside it on a ninth process for its last 15
+minutes (a first attempt was stopped after three minutes because the machine ran out of memory
+with the crossings and the coldcal crossings beside it). signoff/rasp_keeper.toml ended in
+SIGNOFF FAIL only because its pending list still held the row bit_errors, under which nothing
+failed any more (the row is now removed, so the same results give SIGNOFF OPEN). gc_array and
+sense_column gave SIGNOFF PASS. The array and the sense columns are extracted in every memory run
+below; times are from the run folders.
 
 | Bench | Corner | Figures | Time |
 |---|---|---|---|
-| macro | tt | 0 bit errors, sense margin 119.2 mV, 91 cycles, code 15, interval 485 cycles (9.7 us) | 39 min |
-| macro | ss | 72 bit errors: 0s written back as 1s by a refresh (doc/notes/ss-cold-zero-swing.md); 91 cycles, code 20 | 41 min |
-| macro | ff | 0 bit errors, sense margin 119.5 mV, 91 cycles, code 15 | 38 min |
-| macro | fs | 0 bit errors, sense margin 163.3 mV, 91 cycles, code 19, interval 524 cycles | 36 min |
-| macro | sf | stopped by the 45-minute limit; run again alone with `signoff sim signoff/rasp_keeper.toml macro --corner sf`: 256 bit errors, worst margin -549 mV, 91 cycles, code 13 | about 45 min alone |
-| coldcal | ff | 0 bit errors, sense margin 118.0 mV, cold code 26, interval 13.74 us, hot code 15 | 38 min |
-| access | ss | read access 5.64 ns, no read error | 6 min |
-| power | tt | sweep of all 1s 128.0 pJ, idle 0.017 uA | 12 min |
-| margin | fs, ff | 172.1 mV then 180.4 mV; 137.7 mV then 151.8 mV; the row never written sensed at 10.58 and 10.40 ns | 2 min each |
-| sense_offset | ff, 40 samples | sigma 8.09 mV | 20 s a sample |
-| detector | ss, tt, ff at 27 C; tt 40 samples | codes 12, 15, 18; 13 to 17 over the samples | |
-| loop, startup | every corner | hold ratio 0.99999 to 1, off ratio 0.017 to 0.033; bias settles in 149.6 to 219.1 ns | under 1 min each |
-| fault replica_inputs_swapped | fs, ff | caught by read_margin_leaky_cell | 67 s |
+| macro | tt | 0 bit errors, sense margin 135.7 mV, 91 cycles, code 16, interval 485 cycles (9.7 us) | 47 min |
+| macro | ss | 0 bit errors, sense margin 72.5 mV, code 17, 534 cycles | 47 min |
+| macro | ff | 0 bit errors, sense margin 133.6 mV, code 16, 485 cycles | 45 min |
+| macro | sf | 0 bit errors, sense margin 50.0 mV, code 14, 485 cycles | 53 min |
+| macro | fs | 0 bit errors, sense margin 170.7 mV, code 18, 589 cycles | 42 min |
+| coldcal | ff | 0 bit errors, sense margin 132.5 mV, cold code 20, interval 14.28 us, hot code 16 | 47 min |
+| access | ss | read access 4.65 ns, no read error | 5 min |
+| power | tt | sweep of all 1s 129.3 pJ, idle 0.031 uA | 13 min |
+| margin | fs, ff | 176.5 mV; 146.7 mV (worst reads are 0s, after 29 us) | 1 min each |
+| read_swing | ss, sf | worst 0 margin 88.9 mV; 65.3 mV | 2 min each |
+| sense_offset | ff, 40 samples | sigma 8.09 mV | 11 s a sample |
+| detector | ss, tt, ff at 27 C; tt at 105 C; ff; tt 40 samples | codes 15, 16, 17; 15; 16; every sample 16 | 2.5 min a run |
+| loop, startup | every corner | hold ratio 0.99999 to 1, off ratio 0.047 to 0.078; bias settles in 79.7 to 207.6 ns | under 1 min each |
+| fault replica_inputs_swapped | fs, ff | caught by read_margin_leaky_cell | 68 s |
+| gc_array | every corner | DRC 0, LVS match, far read ratio 11.5 (sf) to 54.6 (fs) | under 1 min |
+| sense_column | every corner | DRC 0, LVS match, SAE to Q 0.54 to 1.03 ns; 20 mV reads wrong 2 of 5 at ss and ff (stretch row) | under 1 min |
 
-The sum of bench time is about 280 minutes, over the 200 we aimed at, and the whole-macro corners
-take 35 to 41 minutes each against 20 planned.
+The rasp_keeper sign-off took 56 minutes. The sum of bench time is about 430 minutes (the five
+whole-macro corners and coldcal about 280, the 40 detector samples about 100), against the 200
+we aimed at, and the whole-macro corners take 42 to 53 minutes each against 20 planned. Each
+memory run holds about 2.1 GB.
