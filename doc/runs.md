@@ -36,10 +36,10 @@ doc/detector.md.
 
 `make -k -j4 crossings` runs the shortest bench of each block at the crossings of
 signoff/crossings.toml (`signoff sim signoff/crossings.toml BENCH --corner C --samples 0 -j 1`,
-printed figures in build/crossings/). The run below was made on the netlist that CI runs, array
-and sense columns extracted, and was stopped before the access, detector, loop and startup benches
-had finished, because together with the CI run beside it the machine ran out of memory (each run
-of the memory benches holds about 2.1 GB).
+printed figures in build/crossings/). The runs below were made on the netlist of commit cfaf6f1,
+array and sense columns extracted. The first attempt at the access runs was stopped by the
+machine running out of memory beside the CI run (each run of the memory benches holds about
+2.1 GB); they were run again after it.
 
 | Crossing | Process, supply, temperature, passives | bitcell read ratio | sense_offset without mismatch | margin, worst read after 29 us |
 |---|---|---|---|---|
@@ -49,13 +49,25 @@ of the memory benches holds about 2.1 GB).
 | ff_high_rc | ff, 1.98 V, 105 C, high | 147.9 | +46.8 mV | 146.3 mV |
 | fs_hot_high | fs, 1.98 V, 105 C, nominal | 405.6 | +21.9 mV | 171.0 mV |
 
+| Crossing | access: read access, fresh 0 margin | detector code at 27 C, 105 C, own temperature | loop hold ratio, off ratio | bias settle, from a VDD ramp |
+|---|---|---|---|---|
+| ss_cold_high | 2.75 ns, 148.7 mV, no read error | 15, 14, 18 | 1, 0.084 | 94.8 ns, 26.6 ns |
+| ss_low_rc | 4.59 ns, 137.7 mV, no read error | 14, 13, 17 | 1, 0.045 | 196.1 ns, 110.1 ns |
+| ff_hot_low | 3.21 ns, 186.3 mV, no read error | 17, 16, 16 | 1, 0.043 | 138.9 ns, 10.5 ns |
+| ff_high_rc | 2.39 ns, 177.2 mV, no read error | 18, 17, 17 | 0.99999, 0.066 | 90.8 ns, 15.1 ns |
+| fs_hot_high | 2.67 ns, 184.7 mV, no read error | 19, 18, 18 | 1, 0.046 | 90.0 ns, 15.6 ns |
+
+Every detector, loop, startup and access figure meets the limit of its sign-off row there, and
+every calibration takes 91 cycles. The resistor corner moves the ss code by one at 27 C and 105 C
+(15 and 14 with high resistors, 14 and 13 with low ones), where the study saw the flip point move
+by at most 0.25 LSB, so the ss dies sit near a code boundary.
+
 For comparison, the sense_offset bench without mismatch reads -1.9 mV at ff, +17.9 mV at tt and
 +28.3 mV at ss. Its offset moves by 35 to 49 mV between the low and the high capacitor corner at
 one process, so the kick of the latch onto its MIM reference hold and onto the driven bitline do
 not cancel. Two of the crossings miss the 90 mV read limit: ss with low resistors and capacitors
 (58.1 mV, where the bitlines carry less capacitance and a 0 swings further before SAE) and ss at
-1.98 V, where a 0 with 89 mV at SAE was read as a 1. Both stand in signoff/pending, with the
-crossings not yet run.
+1.98 V, where a 0 with 89 mV at SAE was read as a 1. Both stand in signoff/pending.
 
 ## Disturbed hold
 
