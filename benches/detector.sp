@@ -34,9 +34,11 @@ Xdet det_en_i kick_i code0_i code1_i code2_i code3_i code4_i hold_i VDD_DET 0 de
 Xout_hold hold_i 0 0 VDD VDD HOLD sky130_fd_sc_hd__buf_2
 
 * d_cosim starts once, so the deck runs exactly one transient
+* The largest step stays below d_cosim's 1 ns output delay, so that no step has to be cut short
+* behind Icarus (doc/notes/cosim_time_reversal.md). Without it ngspice holds every step to 0.1 ns.
 .control
 save v(HOLD) v(CAL_DONE) v(VDD) i(Vdet)
-tran 0.1n 4u
+tran 0.1n 4u 0 0.9n
 
 * Every measure starts from a value it can never take, and the bench prints
 * nothing when one stays unset or the run ends early. No vector may take a node's

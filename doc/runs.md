@@ -116,6 +116,38 @@ The three ran side by side with other runs on 8 cores. At xtrtol = 7 the worst m
 xtrtol = 4, which kept the worst margin within 2.8 mV. The medians of the 0 margins over the 64
 reads were 161.7 and 163.8 mV at 7 and 1.
 
+## Simulation time
+
+The detector bench gave ngspice no largest step, so ngspice held every step to its 0.1 ns print
+step for the whole 4 us, about 40,000 points a run. It now allows 0.9 ns, just under the 1 ns by
+which d_cosim's outputs lead the analog side. A largest step of 5 ns ran five times faster again,
+but one step was then cut behind Icarus at fs (time reversal) and ss read 14 instead of 15 at
+27 C, so it was dropped. Every run below is `signoff sim signoff/rasp_keeper.toml detector` on the
+committed netlist (schematic detector), with only the largest step changed.
+
+| Largest step | Corner | Codes at 27 C, 105 C and the corner's own temperature | Decision current at 27 C | Time a run |
+|---|---|---|---|---|
+| 0.1 ns (before) | tt | 16, 15, 16 | 247.02 uA | 3.2 minutes |
+| 0.9 ns | tt | 16, 15, 16 | 247.02 uA | 34 s |
+| 0.1 ns (before) | ss | 15, 14, 17 | 198.16 uA | 3.2 minutes |
+| 0.9 ns | ss | 15, 14, 17 | 198.15 uA | 34 s |
+| 5 ns (rejected) | ss | 14, 14, 17 | 198.05 uA | 14 s |
+| 0.9 ns | ff, sf, fs | 17, 16, 16; 12, 12, 14; 19, 18, 18 | 314.4, 237.1, 262.7 uA | 34 s |
+| 0.9 ns, 40 mismatch samples (`--samples 40 -j 2`) | tt | every sample 16, as in the CI run at 0.1 ns | | 24.6 CPU-minutes for 43 runs |
+
+The whole-macro bench was also run at tt with ngspice's device bypass (`bypass=1` among the
+[spice] options of a scratch copy of the configuration), which skips a transistor's evaluation
+while its terminal voltages stay put. It took 35.8 minutes against 48.0 minutes without it on the
+same netlist, with 0 bit errors in both, but single column margins moved by up to 24.5 mV (worst
+132.0 mV against 135.7 mV), and the detector bench with bypass read 16 instead of 15 at tt,
+105 C, where the loop's slow decay is exactly what bypass freezes. Bypass is therefore not used.
+
+A third run used the trapezoidal rule instead of Gear (`options = "klu"` in a scratch copy). It
+took 33.4 minutes with 14,212 time points against 22,472, gave 0 bit errors and code 16, but the
+worst margin fell to 117.6 mV and single columns moved by up to 96 mV, because a bitline falls
+about 1 V/ns at SAE and a shift of SAE by tens of picoseconds moves it that far. Gear stays. All
+three macro runs ran on the same netlist and machine, side by side with four to six other runs.
+
 ## CI run on a clean clone
 
 `HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone of commit cfaf6f1, on 8 cores. It took
