@@ -4,7 +4,9 @@
 Xctrl CLK EN WE RE REF ADDR0 ADDR1 ADDR2 ADDR3 SWUNG A0 A1 A2 A3
 + PRE_N GO_READ RWL_EN SAE WWL_EN WBL_EN_D WBL_EN_R WBL_REP WCLK WCLK_N VDD VSS ctrl_timing
 
-Xreplica RBL_REP VREF PRE_N GO_READ SWUNG VDD VSS replica_sense
+* The replica comparator runs only until SAE. Once tripped, its second stage conducts into an
+* always-on load, and on GO_READ it stayed on through the whole write-back of a refresh.
+Xreplica RBL_REP VREF PRE_N RWL_EN SWUNG VDD VSS replica_sense
 
 Xrows A0 A1 A2 A3 RWL_EN WWL_EN RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 VDD VSS wl_driver

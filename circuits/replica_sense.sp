@@ -24,11 +24,20 @@ Xload_diode MIRROR MIRROR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 nf=1 
 Xload_mirror OUT MIRROR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * holds OUT high while idle, so the second stage draws nothing
 Xidle OUT GO VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* two more mirror fingers a side
+* With one finger a side the mirror could not carry the tail current at sf, cold, so MIRROR
+* sat near 0.5 V and the pair ran in triode. OUT then fell whatever RBL_REP did, and SWUNG rose
+* about 1.45 ns after GO on a replica that never swung (doc/notes/replica-comparator-sf.md).
+Xload_diode_b MIRROR MIRROR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xload_diode_c MIRROR MIRROR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xload_mirror_b OUT MIRROR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xload_mirror_c OUT MIRROR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * second stage: OUT falls once RBL_REP is below the trip level
 * The load scales with the tail (0.42/1 against 0.42/4 before), which keeps the second
-* stage's own trip within about 85 mV of the first stage's at every corner.
-Xgain RISE OUT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.0 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* stage's own trip within about 85 mV of the first stage's at every corner. The gain device
+* is twice the mirror's width, as it was before the mirror went to three fingers.
+Xgain RISE OUT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.0 l=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xgain_load RISE VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xout RISE VSS VSS VDD VDD SWUNG sky130_fd_sc_hd__buf_1
 

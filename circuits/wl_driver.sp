@@ -1,12 +1,12 @@
 * wl_driver: 4:16 row decoder with read and write wordline drivers
 
-.subckt rwl_nand A B Y VDD VSS
-* the series pull-down carries the read current of up to 16 stored 1s,
-* near 0.8 mA, with about 0.1 V of drop
+.subckt rwl_nand A B Y SOURCE VDD VSS
+* the series pull-down carries the read current of up to 16 stored 1s with
+* little drop beside that of the read source below
 Xpull_up_a Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xpull_up_b Y B VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xpull_down_a Y A MID VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xpull_down_b MID B VSS VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xpull_down_b MID B SOURCE VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 .ends rwl_nand
 
 .subckt wwl_nand A B Y VDD VSS
@@ -38,22 +38,26 @@ Xpre_high2 A2_N A3 VSS VSS VDD VDD HIGH2 sky130_fd_sc_hd__and2_1
 Xpre_high3 A2 A3 VSS VSS VDD VDD HIGH3 sky130_fd_sc_hd__and2_1
 
 * read wordlines, low while reading
-Xrwl0 READ_LOW0 HIGH0 RWL0 VDD VSS rwl_nand
-Xrwl1 READ_LOW1 HIGH0 RWL1 VDD VSS rwl_nand
-Xrwl2 READ_LOW2 HIGH0 RWL2 VDD VSS rwl_nand
-Xrwl3 READ_LOW3 HIGH0 RWL3 VDD VSS rwl_nand
-Xrwl4 READ_LOW0 HIGH1 RWL4 VDD VSS rwl_nand
-Xrwl5 READ_LOW1 HIGH1 RWL5 VDD VSS rwl_nand
-Xrwl6 READ_LOW2 HIGH1 RWL6 VDD VSS rwl_nand
-Xrwl7 READ_LOW3 HIGH1 RWL7 VDD VSS rwl_nand
-Xrwl8 READ_LOW0 HIGH2 RWL8 VDD VSS rwl_nand
-Xrwl9 READ_LOW1 HIGH2 RWL9 VDD VSS rwl_nand
-Xrwl10 READ_LOW2 HIGH2 RWL10 VDD VSS rwl_nand
-Xrwl11 READ_LOW3 HIGH2 RWL11 VDD VSS rwl_nand
-Xrwl12 READ_LOW0 HIGH3 RWL12 VDD VSS rwl_nand
-Xrwl13 READ_LOW1 HIGH3 RWL13 VDD VSS rwl_nand
-Xrwl14 READ_LOW2 HIGH3 RWL14 VDD VSS rwl_nand
-Xrwl15 READ_LOW3 HIGH3 RWL15 VDD VSS rwl_nand
+* The selected RWL stops where the read current of its 1s through this resistor holds it
+* up: about 0.5 V for boosted 1s when cold, which leaves a 0 almost no gate drive, and about
+* 0.2 V for leaky 1s when hot (doc/notes/read-source-resistor.md).
+Xread_source READ_SOURCE VSS VSS sky130_fd_pr__res_high_po w=1.41 l=17.6
+Xrwl0 READ_LOW0 HIGH0 RWL0 READ_SOURCE VDD VSS rwl_nand
+Xrwl1 READ_LOW1 HIGH0 RWL1 READ_SOURCE VDD VSS rwl_nand
+Xrwl2 READ_LOW2 HIGH0 RWL2 READ_SOURCE VDD VSS rwl_nand
+Xrwl3 READ_LOW3 HIGH0 RWL3 READ_SOURCE VDD VSS rwl_nand
+Xrwl4 READ_LOW0 HIGH1 RWL4 READ_SOURCE VDD VSS rwl_nand
+Xrwl5 READ_LOW1 HIGH1 RWL5 READ_SOURCE VDD VSS rwl_nand
+Xrwl6 READ_LOW2 HIGH1 RWL6 READ_SOURCE VDD VSS rwl_nand
+Xrwl7 READ_LOW3 HIGH1 RWL7 READ_SOURCE VDD VSS rwl_nand
+Xrwl8 READ_LOW0 HIGH2 RWL8 READ_SOURCE VDD VSS rwl_nand
+Xrwl9 READ_LOW1 HIGH2 RWL9 READ_SOURCE VDD VSS rwl_nand
+Xrwl10 READ_LOW2 HIGH2 RWL10 READ_SOURCE VDD VSS rwl_nand
+Xrwl11 READ_LOW3 HIGH2 RWL11 READ_SOURCE VDD VSS rwl_nand
+Xrwl12 READ_LOW0 HIGH3 RWL12 READ_SOURCE VDD VSS rwl_nand
+Xrwl13 READ_LOW1 HIGH3 RWL13 READ_SOURCE VDD VSS rwl_nand
+Xrwl14 READ_LOW2 HIGH3 RWL14 READ_SOURCE VDD VSS rwl_nand
+Xrwl15 READ_LOW3 HIGH3 RWL15 READ_SOURCE VDD VSS rwl_nand
 
 * write wordlines, low while writing
 Xwwl0 WRITE_LOW0 HIGH0 WWL0 VDD VSS wwl_nand

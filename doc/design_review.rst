@@ -140,7 +140,8 @@ records (L1 to L10), and the revised plan was read once more (V1 to V5).
        version tripped at VREF with 1.6 columns of load on the replica bitline, and at ss and sf
        cold its late SAE let refreshes write 0s back as 1s (``doc/notes/ss-cold-zero-swing.md``).
      - margin bench (row read_margin_leaky_cell) at fs and ff; read_swing bench (row
-       cold_zero_margin, not yet met) at ss and sf; macro bench (rows bit_errors, sense_margin)
+       cold_zero_margin, met once RWL pulls down to a 4.3 kOhm read source,
+       ``doc/notes/read-source-resistor.md``) at ss and sf; macro bench (rows bit_errors, sense_margin)
        at every corner
    * - L2
      - The table rested on a 1-retention from a DC map of a forced storage node.

@@ -18,6 +18,15 @@ WIRE_FF = {"CLK": 12, "EN": 8, "ADDR": 8, "WE": 8, "RE": 8, "REF": 8, "D": 4, "D
            "Q": 4, "HOLD": 4}
 
 
+# The clock and the detector's pins keep a buf_2. Memory pins take a buf_1, whose smaller
+# input and output stages drive their one net well enough at ss and cost less in a sweep.
+STRONG = {"CLK", "DET_EN", "KICK", "CODE", "HOLD"}
+
+
+def buffer(name):
+    return "buf_2" if any(name.startswith(key) for key in STRONG) else "buf_1"
+
+
 def wire(name):
     return next(value for key, value in sorted(WIRE_FF.items(), key=lambda item: -len(item[0])) if name.startswith(key))
 
@@ -32,17 +41,17 @@ def lines():
     yield ""
     yield "* input buffers: kit cells at transistor level"
     for name in INPUTS:
-        yield f"xin_{name.lower()} {name} VSS VSS VDD VDD {name.lower()}_i sky130_fd_sc_hd__buf_2"
+        yield f"xin_{name.lower()} {name} VSS VSS VDD VDD {name.lower()}_i sky130_fd_sc_hd__{buffer(name)}"
         yield f"cw_{name.lower()} {name.lower()}_i VSS {wire(name)}f"
     yield ""
     yield "* output buffers"
     for name in OUTPUTS:
-        yield f"xout_{name.lower()} {name.lower()}_i VSS VSS VDD VDD {name} sky130_fd_sc_hd__buf_2"
+        yield f"xout_{name.lower()} {name.lower()}_i VSS VSS VDD VDD {name} sky130_fd_sc_hd__{buffer(name)}"
         yield f"cw_{name.lower()} {name.lower()}_i VSS {wire(name)}f"
     yield ""
     yield "* memory clock, gated off until calibration is done: the array sees no edge while the"
     yield "* detector decides, and the SoC's clock costs nothing here before EN"
-    yield "xclk_gate clk_i en_i VSS VSS VDD VDD mem_clk sky130_fd_sc_hd__dlclkp_2"
+    yield "xclk_gate clk_i en_i VSS VSS VDD VDD mem_clk sky130_fd_sc_hd__dlclkp_1"
     yield "cw_mem_clk mem_clk VSS 10f"
     yield ""
     yield "* memory core"

@@ -95,7 +95,7 @@ from the rising clock edge, so WWL and WBL are released whatever CLK does next.
 | Port | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| CLK | input | 50 MHz, rising edge; may stop high or low between accesses, high for at least 7 ns |
+| CLK | input | 50 MHz, rising edge; may stop high or low between accesses, high for at least 9 ns after a write |
 | RST_N | input | asynchronous reset; its release starts calibration |
 | ADDR[3:0], D[15:0] | input | word address and write data |
 | WE, RE, REF | input | write, read, refresh one word; ignored until CAL_DONE |

@@ -39,8 +39,10 @@ in the 1.26 V above.
 ## Read scheme chosen
 
 A ratio of 19.5 is far above the limit of two at which a WWL underdrive would be
-needed, so wl_driver has none. The read precharges RBL to VDD, pulls the selected
-RWL to 0 V, and fires a StrongARM latch against VREF (200 mV below VDD) once a
-replica bitline, discharged by two cells held at VDD, crosses an inverter's
-threshold. In benches/access.sp a fresh 1 then swings 252 mV (fs) to 887 mV (sf)
-and a fresh 0 at most 45 mV (ff). doc/memory.md gives the whole read window.
+needed, so wl_driver has none. The first cut precharged RBL to VDD, pulled the
+selected RWL to 0 V, and fired a StrongARM latch against VREF (200 mV below VDD) once a
+replica bitline, discharged by two cells held at VDD, crossed an inverter's
+threshold. In benches/access.sp a fresh 1 then swung 252 mV (fs) to 887 mV (sf)
+and a fresh 0 at most 45 mV (ff). The read now pulls RWL down only to a shared
+read source with a 4.3 kOhm resistor to VSS and times SAE from a replica cell in
+each row; doc/memory.md gives the whole read window.

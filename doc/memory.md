@@ -34,9 +34,12 @@ access and bit errors are judged on the same netlist that the whole macro uses.
 | Q0..Q15 | output | read data, held until the next read or refresh |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
-All inputs are sampled on the rising edge of CLK: ADDR, WE, RE, REF and EN by kit
-dfxtp flops, D by a latch in each write driver that closes while CLK is high in a write
-cycle. A refresh also updates Q with the refreshed word. A write leaves Q alone.
+All inputs are sampled on the rising edge of CLK. ADDR and REF go to kit dfxtp flops, and a
+command enabled by EN sets one of two kit dfrtp flops, GO_READ (RE or REF) or GO_WRITE (WE),
+which the sequence clears when it ends. D is held by a latch in each write driver that closes
+while CLK is high in a write cycle. EN itself is not registered, because in the macro the clock
+gate holds it for every memory clock edge, so a bench of mem_core alone must change EN only
+while CLK is low. A refresh also updates Q with the refreshed word. A write leaves Q alone.
 
 Probe names for benches (the instance of mem_core is called xmem):
 
@@ -70,21 +73,23 @@ that same junction, toward VDD.
 The read bitlines are precharged to VDD while idle, and every idle RWL sits at VDD,
 so no read device conducts. A read runs like this:
 
-1. The clock edge sets the START flop and the decoded address settles.
-2. PRE_N rises (precharge off), GO_READ turns on the replica comparator, and RWL_EN
-   pulls the selected RWL to 0 V. That RWL also reads the row's own replica cell.
+1. The clock edge sets GO_READ and the decoded address settles.
+2. PRE_N rises (precharge off), and RWL_EN pulls the selected RWL down toward READ_SOURCE,
+   which a 4.3 kOhm resistor ties to VSS, and turns on the replica comparator. That RWL also
+   reads the row's own replica cell.
 3. Each RBL holding a 1 falls. RBL_REP, which carries a column's load, falls with the
    replica cell's current like a data column reading a 1 of the same age.
 4. When RBL_REP crosses the trip level, a quarter of the way from VREF to VDD (VDD - 150
-   mV, from a resistor divider switched on by GO_READ), the comparator in replica_sense
-   raises SWUNG. SENSED is set and held, RWL_EN falls and SAE rises, two inverting
-   stages after SWUNG. If the replica never swings (a row never
-   written, or held past its retention), the falling CLK edge sets SENSED instead.
+   mV, from a resistor divider switched on by RWL_EN), the comparator in replica_sense
+   raises SWUNG. SENSED is set and held, RWL_EN falls, which turns the comparator off
+   again, and SAE rises, two inverting stages after SWUNG. If the replica never swings
+   (a row never written, or held past its retention), the falling CLK edge sets SENSED
+   instead.
 5. Each StrongARM latch compares RBL with its own sampled copy of VREF. OUT_ONE
    falls for RBL below the reference and sets the SR latch, so Q goes high for a
    stored 1.
-6. For a plain read the sequence then clears START, which restores the precharge
-   and drops SAE and GO_READ. The SR latch keeps Q.
+6. For a plain read the sequence then clears GO_READ, which restores the precharge
+   and drops SAE. The SR latch keeps Q.
 
 The replica column has one cell a row, on that row's WWL and RWL. Its write bitline
 WBL_REP is driven high for the write window of every write and refresh, so each
@@ -105,20 +110,26 @@ similar kick from it (see doc/notes/sense-kickback.md).
 A write opens a window from the clock edge. WWL of the addressed row is pulled to
 0 V and every WBL is driven with its D bit by a kit a22o.
 
-Each D bit is held by a ten-transistor latch (a clocked inverter, an inverter and a clocked
+Each D bit is held by an eight-transistor latch (a transmission gate, an inverter and a clocked
 inverter back) that is transparent while WCLK is low. ctrl_timing makes WCLK_N with a nand2 of
 CLK and the WE pin, held by a kit dlxtn while CLK is low, and WCLK with an inverter after it. CLK
 therefore reaches the latches only in write cycles, and reads and refreshes leave them still.
 The latches close on WCLK_N, one gate after CLK, because the access bench changes D 1 ns after
-the edge (doc/notes/write-latch-hold.md). The window is eight kit
-dlygate4sd3 cells long. At its end WWL returns to VDD first, and every WBL returns
-to 0 V one delay cell later, so a written 1 is never pulled down through a write
-device that is still on. The window and the return of WBL do not depend on CLK, so
-a clock that stops low right after a write still leaves every WBL at 0 V.
+the edge (doc/notes/write-latch-hold.md).
+
+The window is timed by two inverters that each rise through a 0.42/4.5 pfet, with a small
+inverter after each. Because they are pfets like the write device, the window is longest where
+a 0 is written slowest: 3.5 ns at tt, 5.2 ns at sf and 6.3 ns at ss, against 2.5 ns at ff
+(doc/notes/window-timer.md). At its end WWL returns to VDD first, and every WBL returns
+to 0 V one dlygate4sd1 later, so a written 1 is never pulled down through a write
+device that is still on. WBL_REP has its own buf_1 after the WBL enable, so the replica cell's
+bitline falls no earlier than the data WBLs behind their a22o. The window and the return of WBL
+do not depend on CLK, so a clock that stops low right after a write still leaves every WBL at
+0 V.
 
 ## Refresh
 
-A refresh is a read followed in the same sequence by a write-back. One delay cell
+A refresh is a read followed in the same sequence by a write-back. One dlygate4sd1
 after SAE rises the write window opens on the same row, and each WBL is driven from
 its column's Q. The precharge stays off until the write-back ends. Sixteen refresh
 cycles make one sweep.
@@ -132,35 +143,50 @@ path. The array and the sense columns are extracted (build/layout/), the rest is
 
 | Event | ss, 1.62 V, -40 C |
 |---|---|
-| Q valid after a read of a 0 (VDD/2 at the Q pin) | 4.65 ns |
-| Q valid after a read of a 1 | 4.40 ns |
-| SAE in a refresh | 3.38 ns |
-| WWL back at VDD after a write | 4.35 ns |
-| WBL back to 0 V after a write (10% of VDD) | 4.90 ns |
-| WWL back at VDD after a refresh | 7.03 ns |
-| WBL back to 0 V after a refresh | 7.52 ns |
+| Q valid after a read of a 0 (VDD/2 at the Q pin) | 5.04 ns |
+| Q valid after a read of a 1 | 5.11 ns |
+| SAE in a refresh | 3.74 ns |
+| WWL back at VDD after a write | 8.23 ns |
+| WBL back to 0 V after a write (10% of VDD) | 8.79 ns |
+| WWL back at VDD after a refresh | 11.18 ns |
+| WBL back to 0 V after a refresh | 11.62 ns |
 
-These come from the CI run of commit cfaf6f1 (doc/runs.md). With the first replica trip at VREF
-and the kit dlxtn data latches the same bench read 5.64, 3.99, 4.50, 5.04, 7.64 and 8.13 ns
-for the rows other than the read of a 1.
+These come from a design run on the netlist with the window timer (doc/notes/periphery-trim.md)
+and the RWL read source (doc/notes/read-source-resistor.md).
+With the eight dlygate4sd3 the CI run of commit cfaf6f1 read 4.65, 4.40, 3.38, 4.35, 4.90, 7.03
+and 7.52 ns. The window is now longer at ss, which moves the end of every write and refresh
+there by 3.7 to 3.9 ns and lowers a written 0.
 
-A fresh 1 still swings 1.1 to 1.2 V by SAE at ss and sf, because a boosted 1 falls about 1 V/ns
-when cold and the comparator and SAE gates take 0.7 to 0.9 ns after the replica trips. Until the
-trip level, the faster comparator and the shorter SAE path came in (doc/notes/ss-cold-zero-swing.md),
-a refresh there could write a 0 back as a 1. In the same access run a fresh 1 swung 1215 mV and a fresh 0 65.9 mV by SAE, which left the 0
-136.3 mV of margin. The D latches reopen when CLK falls, so CLK
-must stay high until WBL has returned after a write, which a 50% duty cycle at 50 MHz gives. A
-read whose replica has not crossed VREF by the falling edge is sensed at that edge.
+In the same access run a fresh 1 swung 960 mV and a fresh 0 0.7 mV by SAE, which left
+the 0 195.9 mV of margin. Before the RWL read source (doc/notes/read-source-resistor.md) a
+boosted 1 fell about 1 V/ns when cold and swung 1.2 V by SAE, and the 0 kept 136.3 mV in the CI
+run of commit cfaf6f1.
+
+The D latches reopen when CLK falls, so CLK must stay high until WBL has returned after a write,
+8.8 ns at ss. A 50% duty cycle at 50 MHz gives that. A refresh at ss ends after the falling
+edge, which is harmless because its address, its command and its data (Q) are all held inside
+mem_core until the next rising edge. A read whose replica has not crossed its trip level by the
+falling edge is sensed at that edge.
 
 ## Read window
 
+The selected RWL does not reach 0 V. All sixteen RWL pull-downs end on one node, READ_SOURCE,
+with a res_high_po of about 4.3 kOhm to VSS, and the read current of the row's 1s and of its
+replica cell holds that node up. Boosted 1s when cold draw tens of microamps each, so at sf
+with eight 1s in the word RWL stops about 0.5 V up, and the 0s beside it, whose storage nodes sit
+about 1 V lower, lose most of their gate drive. Leaky 1s when hot draw far less, and at fs after
+29 us RWL stops about 0.19 V up. The replica cell is on the same RWL, so it is throttled
+exactly as much as the data 1s. Before this, a 1 swung 1.1 to 1.2 V by SAE at ss and sf and a 0
+at sf went with it far enough to leave 65 mV of margin (doc/notes/read-source-resistor.md).
+
 The replica cell of the row being read holds a 1 exactly as old as the word's 1s, so a data 1
 and the replica draw the same current. The replica bitline carries a column's load, so when it
-trips a data 1 has swung about 150 mV, and the delay from the trip to SAE adds to both. The 1s
-keep 300 mV or more of margin at every corner, so the 0 is always the worst read and the trip is
-placed early. A 0 swings by the same time in the ratio of its read
-current to a 1's. Retention therefore ends when a 0 has risen far enough, or a 1 has sunk far
-enough, that its column no longer clears the sampled reference by the limit below at SAE.
+trips a data 1 has swung about 150 mV, and the delay from the trip to SAE adds to both. Cold, the
+1s keep 500 mV or more of margin, so the trip is placed early for the 0s. Hot at fs, where the
+read source throttles a leaky 1 a little, the 1 is the worst read of the margin bench with about
+170 mV. A 0 swings by the same time in the ratio of its read current to a 1's. Retention
+therefore ends when a 0 has risen far enough, or a 1 has sunk far enough, that its column no
+longer clears the sampled reference by the limit below at SAE.
 
 The limit is 50 mV plus the latch's mean offset plus three times its sigma. The sense_offset bench
 steps RBL past the sampled reference in 5 mV steps and finds where Q turns over. Over 40
@@ -182,9 +208,22 @@ read_margin_leaky_cell, asks for 90 mV at fs and ff.
 | the same, with the trip at VDD - 150 mV and the write clock, held 29 us | fs, 1.62 V, 105 C | 176.5 mV | 182.6 mV | SAE at 10.48 ns, RWL back at 10.8 ns |
 | `signoff sim ... margin --corner ff`, trip at VDD - 150 mV, held 29 us, extracted | ff, 1.98 V, 105 C | 146.4 mV | | |
 
-The first three were held for 32 us with the replica tripping at VREF. In every run the worst
-read is a 0; the worst 1 kept 305.8 mV at fs and 492.5 mV at ff. The row never written is sensed at the falling clock edge, 10 ns after
-the rising one.
+The first three were held for 32 us with the replica tripping at VREF. In every run up to here
+the worst read is a 0; the worst 1 kept 305.8 mV at fs and 492.5 mV at ff. The row never written
+is sensed at the falling clock edge, 10 ns after the rising one.
+
+With READ_SOURCE and the comparator's wider mirror (held 29 us, extracted) the margin bench gave
+168.3 mV (a 1, the worst 0 187.1 mV) at fs and 173.9 mV (a 0, the worst 1 279.3 mV) at ff. The
+cold read_swing bench, fresh 0s beside fresh 1s through a refresh and a read, gave a worst 0
+margin of 179.5 mV at ss and 170.0 mV at sf, against 88.9 and 65.3 mV before, and the
+whole-macro bench at sf read without a bit error with a sense margin of 168.9 mV (50.0 mV before). With the trimmed
+periphery as well (the netlist that CI now runs) the same benches gave 162.5 mV (fs) and 173.9 mV
+(ff) in the margin bench and 176.6 mV (ss) and 167.8 mV (sf) in read_swing.
+
+tools/retention.csv was made with RWL pulled to 0 V and has not been rerun with READ_SOURCE. The
+resistor takes more gate drive from a 0 than from a 1, so the 0's retention should grow and the
+1's shrink. The margin bench covers the table's longest interval (29 us) with a 4.5 sigma leaky 1
+at fs and ff, but not the whole retention curve.
 
 ## Retention
 
@@ -223,32 +262,18 @@ against the specification's 100 pJ, and the idle current with the detector off a
 was 0.031 uA against 0.25 uA. The sweep was 77.3 pJ with the first sense latch, 128.0 pJ with
 the enlarged one, and the replica trip change added about 5.5 pJ (its divider and larger tail). The enlarged latch
 (doc/notes/sense-offset.md) charges about 40 fF of its own nodes a decision, and the 1s swing
-further before SAE than they did.
+further before SAE than they did. With the RWL read source the sweep took 123.4 pJ and the idle
+current was 0.029 uA (array and columns extracted, doc/notes/read-source-resistor.md).
 
-A copy of the bench with a 0 V source in the supply of each part splits the sweep as below (tt,
-array and columns extracted, doc/notes/refresh-energy-breakdown.md). The first column is the
-netlist with kit dlxtn data latches on CLK, the second the present write clock.
-
-| Part | pJ a sweep, before | after |
-|---|---|---|
-| sense columns | 49.2 | 49.2 |
-| RWL drivers, which recharge the swung RBLs through the cells | 14.0 | 13.9 |
-| WBL drivers | 14.1 | 14.1 |
-| read sequence in ctrl_timing | 14.2 | 14.2 |
-| write window gates, WBL enables, WBL_REP buffer | 6.3 | 6.3 |
-| replica comparator | 6.0 | 6.0 |
-| window delay chain | 4.9 | 4.9 |
-| predecoders | 3.4 | 3.4 |
-| input registers | 3.2 | 3.1 |
-| write data latches | 3.3 | 0.02 |
-| write clock | | 0.2 |
-| memory clock gate | 3.0 | 2.1 |
-| WWL drivers | 2.2 | 2.2 |
-| START flop and command decode | 2.3 | 2.3 |
-| input and output buffers, detector | 2.0 | 2.0 |
-| total | 127.9 | 123.8 |
-
-The idle current in the second run was 0.031 uA. The row stands in signoff/pending.
+With the trimmed periphery (doc/notes/periphery-trim.md) the same bench gave 110.9 pJ and
+0.030 uA in a design run. A copy of the bench with a 0 V source in the supply of each part
+splits that sweep into 46.0 pJ in the sense columns, 16.2 pJ in wl_driver, mostly the RWL
+drivers recharging the swung RBLs through the cells, 14.2 pJ in the WBL drivers for the
+write-back of sixteen 1s, 11.7 pJ in the SAE and PRE_N buffers, 4.4 pJ in replica_sense, and
+18.5 pJ in the registers, the sequence, the clock gate and the buffers at the pins. Most of the
+periphery's share is the charge of the lines it drives. With both changes together the bench
+gave 107.95 pJ and 0.028 uA (design run on the netlist that CI now runs), so the row stands in
+signoff/pending.
 
 ## Sizes
 
@@ -257,6 +282,7 @@ The idle current in the second run was 0.031 uA. The row stands in signoff/pendi
 | write pfet | 0.42/0.75 | threshold sigma near 10.4 mV, copied by the detector |
 | read nfet | 0.42/0.5 | storage node gate, tens of uA for a fresh 1 |
 | RWL pull-down (two in series) | 6/0.15 | carries up to 16 read currents with about 0.1 V of drop |
+| RWL read source | res_high_po 1.41/17.6, about 4.3 kOhm | throttles boosted 1s when cold, leaves leaky 1s when hot (doc/notes/read-source-resistor.md) |
 | WWL pull-down (two in series) | 2/0.15 | 16 write gates and wire |
 | StrongARM input pair | 3/0.5 | 1.5 um2 each |
 | StrongARM cross-coupled pairs | 3/0.4 | 1.2 um2 each; with the input pair, offset sigma 9 mV |
@@ -264,10 +290,10 @@ The idle current in the second run was 0.031 uA. The row stands in signoff/pendi
 | RBL precharge, reference sample | 1/0.15 | |
 | VREF decoupling | 20 x 25 MIM, 1 pF | 16 latches firing together |
 | column reference hold | 2.8 x 2.8 MIM, 15.7 fF | close to the RBL capacitance |
-| replica comparator pair | 1/0.3 nfet, 0.42/0.5 tail | fast enough at ss; on only while GO_READ is high |
-| replica trip divider | res_high_po 0.35/30 and 0.35/10, 0.42/0.15 pfet switch | VDD - 150 mV by ratio, about 5 uA while GO_READ is high |
+| replica comparator pair | 1/0.3 nfet, 0.42/0.5 tail | fast enough at ss; on only while RWL_EN is high |
+| replica trip divider | res_high_po 0.35/30 and 0.35/10, 0.42/0.15 pfet switch | VDD - 150 mV by ratio, about 5 uA while RWL_EN is high |
 | replica second-stage load | 0.42/1 nfet | keeps the second stage's trip near the first's |
-| replica comparator mirror and second stage | pfet_01v8_lvt 1/0.35, 2/0.35 | headroom at ss (doc/notes/replica-comparator-headroom.md) |
+| replica comparator mirror and second stage | pfet_01v8_lvt three 1/0.35 fingers a side, 6/0.35 | headroom at ss and sf (doc/notes/replica-comparator-headroom.md, doc/notes/replica-comparator-sf.md) |
 
 In the schematic the wire loads are estimated capacitors: 10 fF on each RBL, WBL and the
 replica bitlines, 12 fF on each RWL and WWL, 20 fF on SAE and PRE_N, 16 fF on each WBL enable,
@@ -276,16 +302,17 @@ WCLK and WCLK_N, and 0.5 to 1 fF on the latch nodes. The array and the sense col
 
 ## Simulation
 
-mem_core has 1,925 transistors. Before the replica trip change it had 1,918: 544 in the array
-and its replica column, 21 in each sense column, 20 in each write driver, 224 in wl_driver, 480
-in ctrl_timing and 14 in replica_sense. It had 2,016 with the kit dlxtn data latches. That is still well above the 1,500 we aimed at.
+mem_core has 1,761 transistors: 544 in the array and its replica column, 21 in each sense
+column, 18 in each write driver, 224 in wl_driver, 348 in ctrl_timing and 21 in replica_sense.
+It had 1,925 before the periphery was trimmed and 2,016 with the kit dlxtn data latches. That is
+still above the 1,500 we aimed at.
 
 The whole-macro bench at tt (`signoff sim signoff/rasp_keeper.toml macro --corner tt`, array and
-columns extracted, detector at 517 transistors) took 41.9 minutes on one core of a busy machine
-and gave 0 bit errors, a sense margin of 120.7 mV, 91 calibration cycles and code 16. That run
-still made WCLK with a dlclkp_1 (doc/notes/write-latch-hold.md), so the present write clock has
-not been through the whole-macro bench. The bench spends its time in the 96 memory cycles, at
-140 to 230 time points each, while the holds cost almost nothing
+columns extracted, detector at 517 transistors) took 33.4 minutes on one core of a busy machine
+with the trimmed periphery and gave 0 bit errors, a sense margin of 137.1 mV, 91 calibration
+cycles and code 16, in 18,031 time points. The untrimmed netlist, still with a dlclkp_1 for
+WCLK, took 41.9 minutes and 22,896 points. The bench spends its time in the 96 memory cycles,
+now at about 140 time points each, while the holds cost almost nothing
 (doc/notes/macro-run-profile.md).
 
 The whole-macro deck sets `set xtrtol=4`. ngspice otherwise cuts trtol to 1 for the whole

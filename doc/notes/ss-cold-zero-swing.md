@@ -67,5 +67,6 @@ A data 1 still swings 1.1 to 1.2 V by SAE at ss and sf. The gates from the cross
 still take about 0.7 to 0.9 ns, and at 1 V/ns that leaves no room for the few hundred millivolts
 we want. A scratch run with a 4 x 4 um MIM on every read bitline and on RBL_REP (sense column as
 schematic, `--schematic`) halved the slope. It gave a 1 swing of 0.78 to 0.92 V and a 0 margin of
-155 to 186 mV at sf. That needs a new drawn sense column, and is the next step if the 0 margin
-must grow.
+155 to 186 mV at sf. That would have needed a new drawn sense column and more energy a read.
+The swing was bounded instead at the RWL, whose pull-downs now end on a 4.3 kOhm read source
+(doc/notes/read-source-resistor.md).
