@@ -67,7 +67,21 @@ For comparison, the sense_offset bench without mismatch reads -1.9 mV at ff, +17
 one process, so the kick of the latch onto its MIM reference hold and onto the driven bitline do
 not cancel. Two of the crossings miss the 90 mV read limit: ss with low resistors and capacitors
 (58.1 mV, where the bitlines carry less capacitance and a 0 swings further before SAE) and ss at
-1.98 V, where a 0 with 89 mV at SAE was read as a 1. Both stand in signoff/pending.
+1.98 V, where a 0 with 89 mV at SAE was read as a 1.
+
+The margin bench was run again at the five crossings on the netlist of commit 22028f2 (RWL read
+source and trimmed periphery), same command form, array and columns extracted. Every read came
+out right and both misses are gone. The sense_offset runs were not repeated, because neither
+change touches the sense column, so the offset's dependence on the capacitor corner stands in
+signoff/pending.
+
+| Crossing | margin, worst read after 29 us | worst 0, first and second read | worst 1 |
+|---|---|---|---|
+| ss_cold_high | 183.2 mV | 183.2, 184.9 mV | 545.0 mV |
+| ss_low_rc | 187.4 mV | 187.4, 193.9 mV | 566.1 mV |
+| ff_hot_low | 181.4 mV | 181.4, 186.3 mV | 218.2 mV |
+| ff_high_rc | 177.6 mV | 177.6, 178.7 mV | 252.0 mV |
+| fs_hot_high | 182.4 mV | 182.4, 185.5 mV | 226.0 mV |
 
 ## Disturbed hold
 
