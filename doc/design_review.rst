@@ -195,8 +195,10 @@ records (L1 to L10), and the revised plan was read once more (V1 to V5).
      - The whole-macro bench took 81 to 93 minutes a corner because XSPICE forces trtol to 1.
      - serious
      - ``set xtrtol=4`` in the whole-macro deck, with the latch nodes given wire capacitance,
-       checked against a trtol = 1 run. The bench still takes about 40 minutes a corner, three
-       quarters of it in device evaluation (``doc/notes/macro-run-profile.md``), and stands in
+       checked against a trtol = 1 run; the periphery trimmed to 1,761 transistors in mem_core;
+       the detector bench given a largest step of 0.9 ns. Bypass and the trapezoidal rule moved
+       single column margins too far and were rejected. The bench still takes over 30 minutes a
+       corner, most of it in device evaluation (``doc/notes/macro-run-profile.md``), and stands in
        ``signoff/pending``.
      - ``doc/runs.md``: the two tt runs side by side, and each bench's time in the CI run
    * - L10

@@ -6,6 +6,32 @@ every row at its corners; its figures are in the README and at the end of this p
 
 ## Design runs
 
+### Netlist of commit 22028f2
+
+These runs were made on the netlist that CI now runs: the RWL pull-downs end on a 4.3 kOhm read
+source (doc/notes/read-source-resistor.md), the replica comparator has a wider mirror
+(doc/notes/replica-comparator-sf.md), and the periphery is trimmed (doc/notes/periphery-trim.md).
+Each is `signoff sim signoff/rasp_keeper.toml BENCH --corner C --samples 0 -j 1` unless it says
+otherwise, with the array and the sense columns extracted and the rest schematic. The runs that
+led to each change, on the netlist with only that change, are in those notes.
+
+| Run | Corner | Figures | Time |
+|---|---|---|---|
+| macro | ss | 0 bit errors, sense margin 176.75 mV, 91 cycles | about 44 minutes beside six other runs |
+| macro | sf | 0 bit errors, sense margin 168.63 mV, 91 cycles | about 45 minutes beside six other runs |
+| read_swing | ss, sf | worst 0 margin 176.6 mV, 167.8 mV, no wrong read | 2 minutes each |
+| margin | fs, ff | 162.5 mV, 173.9 mV | 1.6 minutes each |
+| access | ss | read access 5.11 ns at the pins, no read error, fresh 0 margin 195.9 mV, SAE in a refresh 3.74 ns | 5 minutes |
+| power | tt | sweep of all 1s 107.95 pJ, idle 0.028 uA | 13 minutes |
+| margin with tests/faults/replica_inputs_swapped.patch applied to a copy | fs | -132.5 mV, so read_margin_leaky_cell fails | 1.6 minutes |
+| `make -k -j2 coldcal-crossings` (signoff/crossings.toml) | ff, 1.62 V, 105 C | 0 bit errors, sense margin 165.81 mV, cold code 20, interval 14.28 us, hot code 16 | about 35 minutes |
+| the same | fs, calibrated at -40 C, held and read at 105 C | 0 bit errors, sense margin 137.38 mV, cold code 23, interval 20.56 us, hot code 18 | about 35 minutes |
+
+The margin bench at the five crossings is under Crossings below.
+
+### Earlier netlists
+
+
 The runs below were made on the netlist that CI now runs, or on the state named beside them.
 "Read path" means the replica trip at VDD - 150 mV with the faster comparator and SAE path
 (doc/notes/ss-cold-zero-swing.md); "write clock" means the ten-transistor data latches clocked
@@ -164,35 +190,33 @@ three macro runs ran on the same netlist and machine, side by side with four to 
 
 ## CI run on a clean clone
 
-`HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone of commit cfaf6f1, on 8 cores. It took
-58 minutes, with one design run of the crossings beside it on a ninth process for its last 15
-minutes (a first attempt was stopped after three minutes because the machine ran out of memory
-with the crossings and the coldcal crossings beside it). signoff/rasp_keeper.toml ended in
-SIGNOFF FAIL only because its pending list still held the row bit_errors, under which nothing
-failed any more (the row is now removed, so the same results give SIGNOFF OPEN). gc_array and
-sense_column gave SIGNOFF PASS. The array and the sense columns are extracted in every memory run
-below; times are from the run folders.
+`HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone of commit ec0d097, on 8 cores, with
+nothing else running. It took 39.7 minutes and 251.6 minutes of CPU. signoff/rasp_keeper.toml
+ended in SIGNOFF OPEN, every failed item on the pending list, and gc_array and sense_column in
+SIGNOFF PASS. The array and the sense columns are extracted in every memory run below; times are
+from the run folders.
 
 | Bench | Corner | Figures | Time |
 |---|---|---|---|
-| macro | tt | 0 bit errors, sense margin 135.7 mV, 91 cycles, code 16, interval 485 cycles (9.7 us) | 47 min |
-| macro | ss | 0 bit errors, sense margin 72.5 mV, code 17, 534 cycles | 47 min |
-| macro | ff | 0 bit errors, sense margin 133.6 mV, code 16, 485 cycles | 45 min |
-| macro | sf | 0 bit errors, sense margin 50.0 mV, code 14, 485 cycles | 53 min |
-| macro | fs | 0 bit errors, sense margin 170.7 mV, code 18, 589 cycles | 42 min |
-| coldcal | ff | 0 bit errors, sense margin 132.5 mV, cold code 20, interval 14.28 us, hot code 16 | 47 min |
-| access | ss | read access 4.65 ns, no read error | 5 min |
-| power | tt | sweep of all 1s 129.3 pJ, idle 0.031 uA | 13 min |
-| margin | fs, ff | 176.5 mV; 146.7 mV (worst reads are 0s, after 29 us) | 1 min each |
-| read_swing | ss, sf | worst 0 margin 88.9 mV; 65.3 mV | 2 min each |
-| sense_offset | ff, 40 samples | sigma 8.09 mV | 11 s a sample |
-| detector | ss, tt, ff at 27 C; tt at 105 C; ff; tt 40 samples | codes 15, 16, 17; 15; 16; every sample 16 | 2.5 min a run |
-| loop, startup | every corner | hold ratio 0.99999 to 1, off ratio 0.047 to 0.078; bias settles in 79.7 to 207.6 ns | under 1 min each |
-| fault replica_inputs_swapped | fs, ff | caught by read_margin_leaky_cell | 68 s |
+| macro | tt | 0 bit errors, sense margin 162.63 mV, 91 cycles, code 16, interval 485 cycles (9.7 us) | 31.8 min |
+| macro | ss | 0 bit errors, sense margin 176.75 mV, code 17, 534 cycles | 33.9 min |
+| macro | ff | 0 bit errors, sense margin 138.44 mV, code 16, 485 cycles | 30.0 min |
+| macro | sf | 0 bit errors, sense margin 168.63 mV, code 14, 485 cycles | 37.5 min |
+| macro | fs | 0 bit errors, sense margin 142.25 mV, code 18, 589 cycles | 29.5 min |
+| coldcal | ff | 0 bit errors, sense margin 140.69 mV, cold code 20, interval 14.28 us, hot code 16 | 30.3 min |
+| power | tt | sweep of all 1s 107.95 pJ (not met), idle 0.028 uA | 8.2 min |
+| access | ss | read access 5.11 ns, no read error, fresh 0 margin 195.9 mV | 3.7 min |
+| read_swing | ss, sf | worst 0 margin 176.6 mV; 167.8 mV | 2.8 min each |
+| margin | fs, ff | 162.5 mV (a 1); 173.9 mV | about 1 min each |
+| sense_offset | ff, 40 samples | sigma 8.09 mV | about 13 s a sample |
+| detector | ss, tt, ff at 27 C; tt at 105 C; ff; tt 40 samples | codes 15, 16, 17; 16; 16; every sample 16 | 20 to 35 s a run |
+| loop, startup | every corner | hold ratio 0.99999 to 1, off ratio 0.047 to 0.078; bias settles in 79.7 to 207.6 ns | about 1 min each |
+| fault replica_inputs_swapped | fs, ff | caught by read_margin_leaky_cell | 62 s |
 | gc_array | every corner | DRC 0, LVS match, far read ratio 11.5 (sf) to 54.6 (fs) | under 1 min |
 | sense_column | every corner | DRC 0, LVS match, SAE to Q 0.54 to 1.03 ns; 20 mV reads wrong 2 of 5 at ss and ff (stretch row) | under 1 min |
 
-The rasp_keeper sign-off took 56 minutes. The sum of bench time is about 430 minutes (the five
-whole-macro corners and coldcal about 280, the 40 detector samples about 100), against the 200
-we aimed at, and the whole-macro corners take 42 to 53 minutes each against 20 planned. Each
-memory run holds about 2.1 GB.
+The whole-macro corners take 29.5 to 37.5 minutes against 20, and the CI run 39.7 minutes against
+35. The CPU time of the run, about 250 minutes, is over the 200 we aimed at. The six whole-macro
+runs take about 193 of it, and the 43 detector runs about 18 (100 before the detector bench got
+its largest step). Each memory run holds about 2.1 GB. In the previous CI run (commit cfaf6f1)
+the macro corners took 42 to 53 minutes and the run 58 minutes.

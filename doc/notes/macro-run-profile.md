@@ -62,3 +62,19 @@ mV at 4) with 19,971 points in 38.0 minutes, but single column margins moved by 
   already does, and the 300 parallel write devices of the detector
 - a largest step below 20 ns during the holds would remove the time reversal in short harness
   runs, at the cost of about 2,000 cheap points in a full run
+
+Later attempts, each recorded in doc/runs.md (Simulation time):
+
+- The periphery was trimmed to 1,761 transistors in mem_core (doc/notes/periphery-trim.md). The
+  tt run then took 33.4 minutes with 18,031 points, about 140 a memory cycle.
+- ngspice's device bypass cut a tt run from 48.0 to 35.8 minutes but moved single column margins
+  by up to 24.5 mV, and changed the detector's code at tt, 105 C. Not used.
+- The trapezoidal rule cut the points from 22,472 to 14,212 (33.4 minutes) but moved single
+  columns by up to 96 mV. Not used.
+- The detector bench had no largest step, so ngspice held it to its 0.1 ns print step. At 0.9 ns
+  it gives the same codes at every corner and over 40 samples in a sixth of the time.
+
+The whole-macro bench stays above its 20 minutes. A bitline that falls about 1 V/ns at SAE turns
+every few picoseconds of timing error into millivolts of margin, so the step cannot be loosened,
+and the array (544 transistors) and the detector (517) cannot shrink without changing what the
+bench checks.
