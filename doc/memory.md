@@ -220,10 +220,21 @@ whole-macro bench at sf read without a bit error with a sense margin of 168.9 mV
 periphery as well (the netlist that CI now runs) the same benches gave 162.5 mV (fs) and 173.9 mV
 (ff) in the margin bench and 176.6 mV (ss) and 167.8 mV (sf) in read_swing.
 
-tools/retention.csv was made with RWL pulled to 0 V and has not been rerun with READ_SOURCE. The
-resistor takes more gate drive from a 0 than from a 1, so the 0's retention should grow and the
-1's shrink. The margin bench covers the table's longest interval (29 us) with a 4.5 sigma leaky 1
-at fs and ff, but not the whole retention curve.
+tools/retention.csv was made with RWL pulled to 0 V. `python3 tools/retention.py --jobs 4
+--output FILE` on the netlist of commit 22028f2 (schematic, 24 minutes) wrote a scratch file
+that is not committed, because a table made from it would differ from the one the CI run used:
+
+| Process | 0 at 1.62 V, WBL pulsed | 0 at 1.98 V, WBL pulsed | 1, worst margin after 300 us (1.62 V, 1.98 V) |
+|---|---|---|---|
+| tt | 148.0 us | 172.8 us | 179.2, 221.6 mV |
+| ss | 151.7 us | 177.1 us | 199.8, 252.0 mV |
+| ff | 142.8 us | 169.8 us | 156.8, 187.9 mV |
+| sf | 119.0 us | 150.0 us | 210.8, 250.2 mV |
+| fs | 167.4 us | 198.1 us | 131.6, 166.0 mV |
+
+The 0 now lives 2 to 4 times longer, and a 1 still keeps at least 131.6 mV after 300 us, so the
+committed table, made from the shorter retention, is conservative. A table from these figures
+would give longer intervals.
 
 ## Retention
 
