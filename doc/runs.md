@@ -32,8 +32,7 @@ The margin bench at the five crossings is under Crossings below.
 
 ### Earlier netlists
 
-
-The runs below were made on the netlist that CI now runs, or on the state named beside them.
+The runs below were made on the netlists before commit 22028f2, in the state named beside them.
 "Read path" means the replica trip at VDD - 150 mV with the faster comparator and SAE path
 (doc/notes/ss-cold-zero-swing.md); "write clock" means the ten-transistor data latches clocked
 only in write cycles (doc/notes/write-latch-hold.md). The array and the sense columns are
@@ -169,11 +168,11 @@ committed netlist (schematic detector), with only the largest step changed.
 | Largest step | Corner | Codes at 27 C, 105 C and the corner's own temperature | Decision current at 27 C | Time a run |
 |---|---|---|---|---|
 | 0.1 ns (before) | tt | 16, 15, 16 | 247.02 uA | 3.2 minutes |
-| 0.9 ns | tt | 16, 15, 16 | 247.02 uA | 34 s |
+| 0.9 ns | tt | 16, 15, 16 | 247.02 uA | about 34 s |
 | 0.1 ns (before) | ss | 15, 14, 17 | 198.16 uA | 3.2 minutes |
-| 0.9 ns | ss | 15, 14, 17 | 198.15 uA | 34 s |
+| 0.9 ns | ss | 15, 14, 17 | 198.15 uA | about 34 s |
 | 5 ns (rejected) | ss | 14, 14, 17 | 198.05 uA | 14 s |
-| 0.9 ns | ff, sf, fs | 17, 16, 16; 12, 12, 14; 19, 18, 18 | 314.4, 237.1, 262.7 uA | 34 s |
+| 0.9 ns | ff, sf, fs | 17, 16, 16; 12, 12, 14; 19, 18, 18 | 314.4, 237.1, 262.7 uA | about 34 s |
 | 0.9 ns, 40 mismatch samples (`--samples 40 -j 2`) | tt | every sample 16, as in the CI run at 0.1 ns | | 24.6 CPU-minutes for 43 runs |
 
 The whole-macro bench was also run at tt with ngspice's device bypass (`bypass=1` among the
@@ -210,7 +209,7 @@ from the run folders.
 | read_swing | ss, sf | worst 0 margin 176.6 mV; 167.8 mV | 2.8 min each |
 | margin | fs, ff | 162.5 mV (a 1); 173.9 mV | about 1 min each |
 | sense_offset | ff, 40 samples | sigma 8.09 mV | about 13 s a sample |
-| detector | ss, tt, ff at 27 C; tt at 105 C; ff; tt 40 samples | codes 15, 16, 17; 16; 16; every sample 16 | 20 to 35 s a run |
+| detector | ss, tt, ff at 27 C; tt at 105 C; ff; tt 40 samples | codes 15, 16, 17; 15; 16; every sample 16 | 20 to 35 s a run |
 | loop, startup | every corner | hold ratio 0.99999 to 1, off ratio 0.047 to 0.078; bias settles in 79.7 to 207.6 ns | about 1 min each |
 | fault replica_inputs_swapped | fs, ff | caught by read_margin_leaky_cell | 62 s |
 | gc_array | every corner | DRC 0, LVS match, far read ratio 11.5 (sf) to 54.6 (fs) | under 1 min |

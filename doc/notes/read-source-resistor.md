@@ -110,3 +110,7 @@ tools/retention.py, the hold-disturbed bench, coldcal, the sense_offset row and 
 bench other than margin were not rerun with this change, so tools/retention.csv and the refresh table still rest on the
 read with RWL at 0 V. The resistor throttles a 0 more than a 1, so we expect the 0's retention to
 grow and the 1's to shrink, and the 1's margin after long holds should be checked first.
+Both were checked later on the netlist of commit 22028f2, which adds the trimmed periphery: the
+retention study (scratch output, doc/memory.md) found every 0 longer-lived and every 1 still over
+300 us, and coldcal passed at ff with 1.62 V and at fs (doc/runs.md). The hold-disturbed bench and
+the sense_offset crossings were not rerun.
