@@ -4,7 +4,7 @@
 * holds its 0 through a write device 4.5 sigma weaker than typical (the highest 0), column 0
 * its 1 through one 4.5 sigma leakier. benches/margin.py fills in LEAKY_DEVICE and WEAK_DEVICE.
 
-.param hold_cycles = 850
+.param hold_cycles = 1900
 
 Vsup vdd 0 {vdd}
 Vcore vdd_core 0 {vdd}

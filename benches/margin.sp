@@ -5,7 +5,7 @@
 * finds the two devices in the netlist, schematic or extracted, and fills in LEAKY_DEVICE and
 * WEAK_DEVICE.
 
-.param hold_us = 29
+.param hold_us = 52.1
 
 Vsup vdd 0 {vdd}
 Vcore vdd_core 0 {vdd}

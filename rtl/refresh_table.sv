@@ -15,40 +15,40 @@ module refresh_table (
 );
 
   always_comb begin
-    interval = 16'd485;
+    interval = 16'd1849;
     case (code)
-      5'd0: interval = 16'd485;  // 31.26 us, read by no die, shortest of all
-      5'd1: interval = 16'd485;  // 31.26 us, read by no die, shortest of all
-      5'd2: interval = 16'd485;  // 31.26 us, read by no die, shortest of all
-      5'd3: interval = 16'd485;  // 31.26 us, read by no die, shortest of all
-      5'd4: interval = 16'd485;  // 31.26 us, read by no die, shortest of all
-      5'd5: interval = 16'd485;  // 31.26 us, read by no die, shortest of all
-      5'd6: interval = 16'd485;  // 31.26 us, read by no die, shortest of all
-      5'd7: interval = 16'd485;  // 31.26 us, read by no die, shortest of all
-      5'd8: interval = 16'd485;  // 31.26 us, read by no die, shortest of all
-      5'd9: interval = 16'd485;  // 31.26 us, read by no die, shortest of all
-      5'd10: interval = 16'd485;  // 31.26 us, read by no die, shortest of all
-      5'd11: interval = 16'd485;  // 31.26 us, sf/nom
-      5'd12: interval = 16'd485;  // 31.26 us, sf/nom
-      5'd13: interval = 16'd485;  // 31.26 us, sf/nom
-      5'd14: interval = 16'd485;  // 31.26 us, sf/nom
-      5'd15: interval = 16'd485;  // 31.26 us, sf/nom
-      5'd16: interval = 16'd485;  // 31.26 us, sf/nom
-      5'd17: interval = 16'd534;  // 34.42 us, ff/low to sf/nom at 0.83
-      5'd18: interval = 16'd589;  // 37.9 us, ff/low to sf/nom at 0.67
-      5'd19: interval = 16'd648;  // 41.74 us, ff/low to sf/nom at 0.50
-      5'd20: interval = 16'd714;  // 45.96 us, ff/low to sf/nom at 0.33
-      5'd21: interval = 16'd786;  // 50.61 us, ff/low to sf/nom at 0.17
-      5'd22: interval = 16'd866;  // 55.73 us, ff/low
-      5'd23: interval = 16'd1028;  // 66.15 us, ff/low to fs/nom at 0.33
-      5'd24: interval = 16'd1220;  // 78.53 us, ff/low to fs/nom at 0.67
-      5'd25: interval = 16'd1448;  // 93.22 us, fs/nom
-      5'd26: interval = 16'd485;  // 31.26 us, read by no die, shortest of all
-      5'd27: interval = 16'd485;  // 31.26 us, read by no die, shortest of all
-      5'd28: interval = 16'd485;  // 31.26 us, read by no die, shortest of all
-      5'd29: interval = 16'd485;  // 31.26 us, read by no die, shortest of all
-      5'd30: interval = 16'd485;  // 31.26 us, read by no die, shortest of all
-      5'd31: interval = 16'd485;  // 31.26 us, read by no die, shortest of all
+      5'd0: interval = 16'd1849;  // 119 us, read by no die, shortest of all
+      5'd1: interval = 16'd1849;  // 119 us, read by no die, shortest of all
+      5'd2: interval = 16'd1849;  // 119 us, read by no die, shortest of all
+      5'd3: interval = 16'd1849;  // 119 us, read by no die, shortest of all
+      5'd4: interval = 16'd1849;  // 119 us, read by no die, shortest of all
+      5'd5: interval = 16'd1849;  // 119 us, read by no die, shortest of all
+      5'd6: interval = 16'd1849;  // 119 us, read by no die, shortest of all
+      5'd7: interval = 16'd1849;  // 119 us, read by no die, shortest of all
+      5'd8: interval = 16'd1849;  // 119 us, read by no die, shortest of all
+      5'd9: interval = 16'd1849;  // 119 us, read by no die, shortest of all
+      5'd10: interval = 16'd1849;  // 119 us, read by no die, shortest of all
+      5'd11: interval = 16'd1849;  // 119 us, sf/nom
+      5'd12: interval = 16'd1849;  // 119 us, sf/nom
+      5'd13: interval = 16'd1849;  // 119 us, sf/nom
+      5'd14: interval = 16'd1849;  // 119 us, sf/nom
+      5'd15: interval = 16'd1849;  // 119 us, sf/nom
+      5'd16: interval = 16'd1849;  // 119 us, sf/nom
+      5'd17: interval = 16'd1906;  // 122.7 us, ff/low to sf/nom at 0.83
+      5'd18: interval = 16'd1965;  // 126.5 us, ff/low to sf/nom at 0.67
+      5'd19: interval = 16'd2025;  // 130.4 us, ff/low to sf/nom at 0.50
+      5'd20: interval = 16'd2088;  // 134.4 us, ff/low to sf/nom at 0.33
+      5'd21: interval = 16'd2152;  // 138.5 us, ff/low to sf/nom at 0.17
+      5'd22: interval = 16'd2219;  // 142.8 us, ff/low
+      5'd23: interval = 16'd2340;  // 150.6 us, ff/low to fs/nom at 0.33
+      5'd24: interval = 16'd2467;  // 158.8 us, ff/low to fs/nom at 0.67
+      5'd25: interval = 16'd2601;  // 167.4 us, fs/nom
+      5'd26: interval = 16'd1849;  // 119 us, read by no die, shortest of all
+      5'd27: interval = 16'd1849;  // 119 us, read by no die, shortest of all
+      5'd28: interval = 16'd1849;  // 119 us, read by no die, shortest of all
+      5'd29: interval = 16'd1849;  // 119 us, read by no die, shortest of all
+      5'd30: interval = 16'd1849;  // 119 us, read by no die, shortest of all
+      5'd31: interval = 16'd1849;  // 119 us, read by no die, shortest of all
     endcase
   end
 
