@@ -220,21 +220,11 @@ whole-macro bench at sf read without a bit error with a sense margin of 168.9 mV
 periphery as well (the netlist that CI now runs) the same benches gave 162.5 mV (fs) and 173.9 mV
 (ff) in the margin bench and 176.6 mV (ss) and 167.8 mV (sf) in read_swing.
 
-tools/retention.csv was made with RWL pulled to 0 V. `python3 tools/retention.py --jobs 4
---output FILE` on the netlist of commit 22028f2 (schematic, 24 minutes) wrote a scratch file
-that is not committed, because a table made from it would differ from the one the CI run used:
-
-| Process | 0 at 1.62 V, WBL pulsed | 0 at 1.98 V, WBL pulsed | 1, worst margin after 300 us (1.62 V, 1.98 V) |
-|---|---|---|---|
-| tt | 148.0 us | 172.8 us | 179.2, 221.6 mV |
-| ss | 151.7 us | 177.1 us | 199.8, 252.0 mV |
-| ff | 142.8 us | 169.8 us | 156.8, 187.9 mV |
-| sf | 119.0 us | 150.0 us | 210.8, 250.2 mV |
-| fs | 167.4 us | 198.1 us | 131.6, 166.0 mV |
-
-The 0 now lives 2 to 4 times longer, and a 1 still keeps at least 131.6 mV after 300 us, so the
-committed table, made from the shorter retention, is conservative. A table from these figures
-would give longer intervals.
+The table made with the read source (below) has a longest interval of 2601 cycles, so the margin
+bench now holds its word for 52.1 us. On the netlist of commit 22028f2 (array and columns
+extracted, design runs of commit deefb76) it gave 168.2 mV on the first read and 157.3 mV on the
+second at fs, both a 1 with the worst 0 at 187.1 mV, and 173.5 mV (a 0, the worst 1 292.2 mV) at
+ff, with no wrong read.
 
 ## Retention
 
@@ -247,23 +237,29 @@ time. A second run holds two single cells at 0, one with its WBL idle and one wi
 to VDD for 5 ns of every 20 ns cycle, as writes of 1s to another row do, and scales the 0's
 retention by the ratio of their rise times (row 0_disturbed).
 
-Its results are in tools/retention.csv (schematic, 105 C). A 1 kept more than 420 mV of margin
-after 300 us at every process, so it is given as a lower bound of 300 us:
+Its results are in tools/retention.csv (schematic, 105 C, netlist of commit 22028f2, with the RWL
+read source). A 1 kept at least 131.6 mV of margin after 300 us at every process (fs, 1.62 V), so
+it is given as a lower bound of 300 us:
 
-| Process | 0 at 1.62 V | 0 at 1.62 V, WBL pulsed | 0 at 1.98 V | 0 at 1.98 V, WBL pulsed | 1, both supplies |
+| Process | 0 at 1.62 V | 0 at 1.62 V, WBL pulsed | 0 at 1.98 V | 0 at 1.98 V, WBL pulsed | 1, worst margin after 300 us (1.62 V, 1.98 V) |
 |---|---|---|---|---|---|
-| tt | 64.15 us | 62.99 us | 62.08 us | 61.11 us | over 300 us |
-| ss | 47.19 us | 46.55 us | 48.27 us | 47.82 us | over 300 us |
-| ff | 57.94 us | 56.7 us | 56.64 us | 55.73 us | over 300 us |
-| sf | 32.06 us | 31.77 us | 31.7 us | 31.26 us | over 300 us |
-| fs | 99.86 us | 95.16 us | 97.01 us | 93.22 us | over 300 us |
+| tt | 151.1 us | 148.0 us | 175.9 us | 172.8 us | 179.2, 221.6 mV |
+| ss | 154.2 us | 151.7 us | 179.2 us | 177.1 us | 199.8, 252.0 mV |
+| ff | 146.4 us | 142.8 us | 173.1 us | 169.8 us | 156.8, 187.9 mV |
+| sf | 120.3 us | 119.0 us | 151.7 us | 150.0 us | 210.8, 250.2 mV |
+| fs | 176.0 us | 167.4 us | 207.3 us | 198.1 us | 131.6, 166.0 mV |
 
 A 1 does not decay far. Its boost of 0.1 to 0.4 V above VDD leaks away within a few microseconds,
 and it then settles near VDD, where the write device's leak into WBL is matched by its drain
 junction's leak from the well. A 0 rises through that same junction. At sf the slow write pfet
 leaves the highest 0 and the fast read nfet reads it best, so sf fails first. At fs the 0 starts
 lowest. The pulsed WBL shortens a 0's life by 1 to 5%. The table divides these by the 4.5 sigma
-safety factor (3.2), so its intervals run from 9.7 to 29.0 us (485 to 1448 cycles).
+safety factor (3.2), so its intervals run from 37.0 to 52.0 us (1849 to 2601 cycles).
+
+The first table was made with RWL pulled to 0 V, before the read source. A 0 then lived only 31 to
+100 us, because the selected RWL at 0 V gave a high 0 its full gate drive, and the intervals ran
+from 9.7 to 29.0 us. With the read source the 0 lives 2 to 4 times longer and the 1 is throttled
+a little, which the margin after 300 us above shows.
 
 ## Power
 
