@@ -26,7 +26,8 @@ led to each change, on the netlist with only that change, are in those notes.
 | margin with tests/faults/replica_inputs_swapped.patch applied to a copy | fs | -132.5 mV, so read_margin_leaky_cell fails | 1.6 minutes |
 | `make -k -j2 coldcal-crossings` (signoff/crossings.toml) | ff, 1.62 V, 105 C | 0 bit errors, sense margin 165.81 mV, cold code 20, interval 14.28 us, hot code 16 | about 35 minutes |
 | the same | fs, calibrated at -40 C, held and read at 105 C | 0 bit errors, sense margin 137.38 mV, cold code 23, interval 20.56 us, hot code 18 | about 35 minutes |
-| `python3 tools/retention.py --jobs 4 --output FILE` (scratch file, not committed) | every process, 1.62 and 1.98 V, 105 C | shortest 0 retention 119.0 us (sf, 1.62 V, WBL pulsed), every 1 over 300 us with at least 131.6 mV (fs, 1.62 V); table in doc/memory.md | 23.7 minutes on 4 cores, schematic |
+| `python3 tools/retention.py --jobs 4 --output FILE`, then committed as tools/retention.csv and `make table` (commit deefb76) | every process, 1.62 and 1.98 V, 105 C | shortest 0 retention 119.0 us (sf, 1.62 V, WBL pulsed), every 1 over 300 us with at least 131.6 mV (fs, 1.62 V); table in doc/memory.md, intervals 1849 to 2601 cycles | 23.7 minutes on 4 cores, schematic |
+| margin, held 52.1 us (the new table's longest interval) | fs, ff | 157.3 mV (a 1, second read), 173.5 mV (a 0), no wrong read | 5 minutes each beside other runs |
 
 The margin bench at the five crossings is under Crossings below.
 
