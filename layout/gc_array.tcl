@@ -4,54 +4,67 @@ drc off
 
 set rows 16
 set columns 16
-set cell_width 1.22
-set row_pitch 2.58
+set cell_width 1.245
+set row_pitch 2.64
 set tap_width 1.0
 
 # bitcell
-# Both devices are painted rather than generated, so that neighbouring rows can
-# share the bitline contacts. The cell is drawn unmirrored with RBL's contact centred on y = 0 and WBL's on
-# y = row_pitch. Both contacts overhang the cell, so the rows above and below
-# (mirrored) share them, and rows 2k+1 and 2k+2 share one n-well.
+# Both devices come from the kit's generator, turned 90 degrees so that the
+# diffusion runs up the column and the gate contact sits to its right. The cell
+# is drawn unmirrored with RBL's contact centred on y = 0 and WBL's on
+# y = row_pitch. Each device carries both of its diffusion contacts, so the
+# mirrored rows above and below draw the same contact on the same spot, and
+# rows 2k+1 and 2k+2 share one n-well.
+#
+# The pitch is set by the generator's geometry. It puts diffusion contacts
+# 0.06 um from the gate and 0.06 um inside the diffusion end, which makes the
+# column 2.64 um tall, and it surrounds the write gate's contact with 0.08 um of
+# poly, so its poly reaches 0.695 um right of the diffusion centre. With
+# 0.21 um of poly spacing to the next cell that needs 1.245 um of width.
 set x_diff 0.445
-set x_gate_contact 0.93
-set x_wwl_contact 0.975
 set x_wbl 0.30
 set x_rbl 0.91
+set y_read 0.395
+set y_rwl 0.79
+set y_sn 1.60
+set y_write 2.12
+
+# gate contacts where the generator puts them
+set x_read_gate [expr {$x_diff + 0.485}]
+set x_write_gate [expr {$x_diff + 0.53}]
+set well_bottom 1.275
+
+# generated devices
+# One gate contact each, on the generator's top side, which faces right once
+# turned. The generator draws up to li, and the mcons are painted with the
+# wiring. Its cell's origin is the centre of the bounding box, which the gate
+# contact stretches, so the diffusion sits 0.18 (pfet) or 0.155 um (nfet) left
+# of it.
+proc generated {model w l} {
+    return [magic::gencell_makecell sky130::$model w $w l $l nf 1 guard 0 \
+                topc 1 botc 0 polycov 10 viasrc 0 viadrn 0 viagate 0]
+}
+set write_device [generated sky130_fd_pr__pfet_01v8 0.42 0.75]
+set read_device [generated sky130_fd_pr__nfet_01v8 0.42 0.5]
 
 new_cell gc_bitcell
 
-# write pfet, 0.42 / 0.75
-rect pdiff [expr {$x_diff - 0.21}] 1.425 [expr {$x_diff + 0.21}] 2.705
-rect poly 0.105 1.69 1.11 2.44
-rect nwell 0 1.245 $cell_width 2.97
+# write pfet, 0.42 / 0.75: WBL at the top, SN at the bottom, WWL to the right
+place $write_device Xwrite [expr {$x_diff + 0.18}] $y_write 90
+rect nwell 0 $well_bottom $cell_width [expr {$row_pitch + 0.39}]
 
-# read nfet, 0.42 / 0.5
-rect ndiff [expr {$x_diff - 0.21}] -0.125 [expr {$x_diff + 0.21}] 0.905
-rect poly 0.105 0.14 1.065 0.64
-
-# diffusion contacts: WBL, SN, RWL, RBL
-licon_li pdc $x_diff $row_pitch
-licon_li pdc $x_diff 1.55
-licon_li ndc $x_diff 0.78
-licon_li ndc $x_diff 0
-
-# gate contacts
-# WWL's contact sits 0.045 um further out than SN's because a poly contact
-# must clear p+ diffusion by 0.235 um.
-crect pc $x_wwl_contact 2.065 0.17 0.17
-crect li $x_wwl_contact 2.065 0.17 0.33
-crect pc $x_gate_contact 0.39 0.17 0.17
+# read nfet, 0.42 / 0.5: RWL at the top, RBL at the bottom, SN to the right
+place $read_device Xread [expr {$x_diff + 0.155}] $y_read 90
 
 # storage node on li
-rect li [expr {$x_diff - 0.085}] 1.465 [expr {$x_gate_contact + 0.085}] 1.635
-rect li [expr {$x_gate_contact - 0.085}] 0.225 [expr {$x_gate_contact + 0.085}] 1.635
+rect li [expr {$x_diff - 0.085}] [expr {$y_sn - 0.085}] [expr {$x_read_gate + 0.085}] [expr {$y_sn + 0.085}]
+rect li [expr {$x_read_gate - 0.085}] $y_read [expr {$x_read_gate + 0.085}] [expr {$y_sn + 0.085}]
 
 # wordlines on m1
-mcon $x_wwl_contact 2.065
-rect m1 0 1.95 $cell_width 2.18
-mcon $x_diff 0.78
-rect m1 0 0.665 $cell_width 0.895
+mcon $x_write_gate $y_write
+rect m1 0 [expr {$y_write - 0.115}] $cell_width [expr {$y_write + 0.115}]
+mcon $x_diff $y_rwl
+rect m1 0 [expr {$y_rwl - 0.115}] $cell_width [expr {$y_rwl + 0.115}]
 
 # bitline taps to m2
 mcon $x_diff $row_pitch
@@ -74,7 +87,7 @@ set x_vdd 0.25
 set x_vss 0.75
 
 new_cell gc_array_tap
-rect nwell 0 1.245 $tap_width 2.97
+rect nwell 0 $well_bottom $tap_width [expr {$row_pitch + 0.39}]
 rect nsd [expr {$x_tap - 0.125}] [expr {$row_pitch - 0.21}] [expr {$x_tap + 0.125}] [expr {$row_pitch + 0.21}]
 licon_li nsc $x_tap $row_pitch
 rect psd [expr {$x_tap - 0.125}] -0.21 [expr {$x_tap + 0.125}] 0.21
@@ -85,8 +98,8 @@ via1 $x_vdd $row_pitch
 via1 $x_vss 0
 rect m1 0.12 [expr {$row_pitch - 0.16}] [expr {$x_tap + 0.145}] [expr {$row_pitch + 0.16}]
 rect m1 [expr {$x_tap - 0.145}] -0.16 0.88 0.16
-rect m1 0 1.95 $tap_width 2.18
-rect m1 0 0.665 $tap_width 0.895
+rect m1 0 [expr {$y_write - 0.115}] $tap_width [expr {$y_write + 0.115}]
+rect m1 0 [expr {$y_rwl - 0.115}] $tap_width [expr {$y_rwl + 0.115}]
 rect m2 [expr {$x_vdd - 0.1}] 0 [expr {$x_vdd + 0.1}] $row_pitch
 rect m2 [expr {$x_vss - 0.1}] 0 [expr {$x_vss + 0.1}] $row_pitch
 
@@ -160,11 +173,11 @@ for {set c 0} {$c <= $columns} {incr c} {
 for {set r 0} {$r < $rows} {incr r} {
     set bottom [expr {($rows - 1 - $r) * $row_pitch}]
     if {$r % 2 == 0} {
-        set wwl_y [expr {$bottom + 2.065}]
-        set rwl_y [expr {$bottom + 0.78}]
+        set wwl_y [expr {$bottom + $y_write}]
+        set rwl_y [expr {$bottom + $y_rwl}]
     } else {
-        set wwl_y [expr {$bottom + $row_pitch - 2.065}]
-        set rwl_y [expr {$bottom + $row_pitch - 0.78}]
+        set wwl_y [expr {$bottom + $row_pitch - $y_write}]
+        set rwl_y [expr {$bottom + $row_pitch - $y_rwl}]
     }
     pin WWL$r m1 0.1 $wwl_y
     pin RWL$r m1 0.1 $rwl_y

@@ -18,14 +18,25 @@ $PYTHON_EXE layout/picture.py gc_array doc/gc_array.png      # the pictures belo
 
 ![gc_array](gc_array.png)
 
-The bitcell is 1.22 um wide and 2.58 um tall. Both devices are painted directly, because the
-generator's cells cannot share contacts. The write pfet (0.42/0.75 um) sits above the read nfet
-(0.42/0.5 um) in one column of diffusion, with WBL's contact at the top edge of the cell and RBL's
-at the bottom edge. Rows are mirrored in turn, so two rows share each WBL and RBL contact, and rows
+The bitcell is 1.245 um wide and 2.64 um tall. Both devices are placed by the kit's device
+generator (sky130_fd_pr__pfet_01v8 and sky130_fd_pr__nfet_01v8, one finger, no guard ring, one gate
+contact, contact coverage 10% on the gate, no mcons) and turned 90 degrees, so the write pfet
+(0.42/0.75 um) sits above the read nfet (0.42/0.5 um) in one column of diffusion, with WBL's contact
+at the top edge of the cell and RBL's at the bottom edge. Rows are mirrored in turn, so the row
+above or below draws the same bitline contact on the same spot and the two rows share it. Rows
 2k+1 and 2k+2 share one n-well strip that runs along the row. SN is local interconnect from the
 write device's lower contact to the read device's gate contact, which sits beside the diffusion.
 Both gate contacts are on the same side of the cell, so the cell can be tiled without mirroring
-in x.
+in x. Everything above li (mcons, metal, vias) and the n-well strip are painted by the script.
+
+The pitch follows the generator's geometry. It places a diffusion contact 0.06 um from the gate and
+0.06 um inside the diffusion end, where a hand-drawn cell can use 0.055 and 0.04 um, so the column
+of two devices, two inner contacts and the well gap between them is 2.64 um tall. It also puts
+0.08 um of poly around the write gate's contact, so that poly ends 0.695 um to the right of the diffusion
+centre, and with 0.21 um of poly spacing to the next cell's gate the cell must be 1.245 um wide.
+The painted cell that came before was 1.22 x 2.58 um (3.15 um2), and the generated one is
+3.29 um2, 4.4% more. In exchange the devices' own diffusion ends are now the generator's, and the
+extracted junctions at SN and RWL (0.1218 um2) equal those of circuits/gc_bitcell.sp.
 
 | Net | Layer | Direction |
 |---|---|---|
@@ -46,10 +57,10 @@ cells (about 6 um) from a tap. The straps end on the VDD and VSS rails on metal3
 
 | Pitch | Value |
 |---|---|
-| Column (bitcell width) | 1.22 um |
-| Row | 2.58 um |
+| Column (bitcell width) | 1.245 um |
+| Row | 2.64 um |
 | Tap column | 1.0 um |
-| Array with taps and rails | 23.74 x 44.17 um |
+| Array with taps and rails | 24.17 x 45.13 um |
 
 The ports are labelled on metal in the top cell: WWL0..15 and RWL0..15 on metal1 at the left edge,
 WBL0..15, RBL0..15, WBL_REP and RBL_REP on metal2 at the bottom edge, VDD and VSS on the metal3
@@ -135,10 +146,10 @@ From `signoff run signoff/gc_array.toml -j 2` and `signoff run signoff/sense_col
 |---|---|---|
 | DRC (KLayout deck and Magic full rules) | no violation | no violation |
 | LVS | 544 devices and 68 ports match | 22 devices and 7 ports match |
-| Area (CELL.area_um2) | 1048.6 um2 | 157.5 um2 |
-| Wiring capacitance (CELL.wiring_fF) | 490 fF | 33.7 fF |
+| Area (CELL.area_um2) | 1090.6 um2 | 157.5 um2 |
+| Wiring capacitance (CELL.wiring_fF) | 507 fF | 33.7 fF |
 | Planted fault | gc_array_missing_rbl_via caught by LVS | none |
-| Run time on 2 cores | 59 s | 30 s |
+| Run time on 2 cores | 65 s | 30 s |
 
 The array's row is a write and a read of the far cells. benches/gc_array_read.sp writes a 1 into
 data column 15 and the replica cell of row 0 and reads them, then writes a 0 into column 15 and a 1
@@ -149,15 +160,17 @@ least 2, below which wl_driver would need a WWL underdrive (doc/bitcell_read.md)
 
 | Corner | SN after writing 1 / 0 | Replica to 300 mV | Column 15 to 300 mV | 1's / 0's swing then | Ratio (row, at least 2) |
 |---|---|---|---|---|---|
-| tt | 2.39 / 1.21 V | 0.267 ns | 0.129 ns | 653 / 18.0 mV | 36.3 |
-| ss | 2.22 / 1.28 V | 0.315 ns | 0.147 ns | 675 / 31.2 mV | 21.6 |
-| ff | 2.40 / 1.11 V | 0.288 ns | 0.144 ns | 625 / 13.3 mV | 47.2 |
-| sf | 2.19 / 1.33 V | 0.254 ns | 0.123 ns | 652 / 58.0 mV | 11.2 |
-| fs | 2.03 / 0.99 V | 0.547 ns | 0.261 ns | 626 / 9.4 mV | 66.8 |
+| tt | 2.38 / 1.21 V | 0.201 ns | 0.129 ns | 492 / 14.6 mV | 33.7 |
+| ss | 2.20 / 1.28 V | 0.231 ns | 0.150 ns | 485 / 23.3 mV | 20.8 |
+| ff | 2.40 / 1.11 V | 0.225 ns | 0.144 ns | 492 / 11.8 mV | 41.8 |
+| sf | 2.17 / 1.32 V | 0.195 ns | 0.126 ns | 491 / 43.8 mV | 11.2 |
+| fs | 2.03 / 0.99 V | 0.406 ns | 0.260 ns | 475 / 8.4 mV | 56.6 |
 
-Extracted wire on the far lines: RBL15 10.1 fF, RBL_REP 10.2 fF, WBL15 9.8 fF, RWL0 5.6 fF and
-WWL0 7.7 fF, against the 10 fF a bitline and 12 fF a wordline that tools/make_array.py estimates.
-Each storage node carries 0.51 fF of wiring of its own.
+Extracted wire on the far lines, coupling included: RBL15 10.3 fF, RBL_REP 10.4 fF, WBL15 10.1 fF,
+RWL0 5.8 fF and WWL0 8.0 fF, against the 10 fF a bitline and 12 fF a wordline that
+tools/make_array.py estimates. Each storage node carries 0.53 fF of wiring of its own. The larger
+cell adds 2 to 5% to each line (the painted cell gave 10.1, 10.2, 9.8, 5.6 and 7.7 fF), and the
+worst ratio, at sf, went from 11.5 to 11.2.
 
 The sense column's row is benches/sense_column_decide.sp. Five reads in turn put RBL 50 mV (the
 specification's sense margin) above, below, above, below and above the sampled reference, so Q
