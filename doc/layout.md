@@ -196,10 +196,8 @@ At ss and ff a 0 that follows a 1 needs more than 20 mV, on the schematic too
 ## Not done
 
 - Wire resistance is not extracted (capacitance only), and no antenna check is run.
-- The array and sense columns are not assembled, so the six tiers of sense columns, their routing
-  to the bitlines and the write drivers, and the wordline drivers are not drawn.
-- The main configuration does not yet use these layouts, so the whole-macro benches still run the
-  schematics.
-- No mismatch run is made on the extracted sense column in its own configuration. The main
-  configuration's sense_offset row would make one once the layout key is there.
+- The array and sense columns are not assembled with the periphery, so the six tiers of sense
+  columns, their routing to the bitlines, the write drivers, the wordline drivers, ctrl_timing and
+  the detector are not drawn. The benches of the main configuration run the two drawn blocks as
+  extracted and the rest as schematics with estimated wire loads.
 - No LEF is written.
