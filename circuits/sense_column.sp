@@ -5,11 +5,14 @@
 Xprecharge RBL PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * reference sample
-* VREF is sampled onto a column capacitor near the bitline's own, and both
-* inputs float while the latch fires, so its kickback (over 150 mV at ss) moves
+* VREF is sampled onto a hold near the bitline's own capacitance, and both
+* inputs float while the latch fires, so its kickback (150 to 300 mV) moves
 * them together instead of pulling RBL alone toward a 1.
+* The hold is a gate in inversion, not a MIM capacitor. A MIM moves by about 18%
+* between the capacitor corners while the bitline does not, which moved the
+* offset by 35 to 49 mV. 2 um2 of gate (about 16 fF) takes the same kick as RBL.
 Xreference_sample VREF_COLUMN PRE_N VREF VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xreference_hold VREF_COLUMN VSS sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
+Xreference_hold VSS VREF_COLUMN VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=1.0 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * StrongARM latch
 * Offset sigma 9.0 mV over 40 mismatch samples at ff (schematic): 1.5 um2 on each input and 1.2 um2 on
@@ -28,8 +31,11 @@ Xreset_x_zero X_ZERO SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0
 Xreset_x_one X_ONE SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * data latch: OUT_ONE falls when RBL ends below VREF, a stored 1
-Xset OUT_ONE QB VSS VSS VDD VDD Q sky130_fd_sc_hd__nand2_1
-Xclear OUT_ZERO Q VSS VSS VDD VDD QB sky130_fd_sc_hd__nand2_1
+* The OUT nodes drive the B inputs, whose nfets sit on VSS and stay inverted
+* whatever Q is. On the A inputs the channel came and went with Q, and the
+* latch leaned 5 to 15 mV toward its last decision.
+Xset QB OUT_ONE VSS VSS VDD VDD Q sky130_fd_sc_hd__nand2_1
+Xclear Q OUT_ZERO VSS VSS VDD VDD QB sky130_fd_sc_hd__nand2_1
 
 * estimated wire loads of the latch nodes
 Ctail_wire TAIL VSS 0.5f

@@ -15,29 +15,29 @@ new_cell sense_column
 # rails and the SR latch
 # The nand2 pair sits between VSS and VDD like a row of kit cells, 0.27 um
 # below y = 0 so that its p+ implant clears the latch pfets' by 0.38 um.
-# Xclear is flipped, so each cell takes its A input on its outer side, next to
+# Xset is flipped, so each cell takes its B input on its outer side, next to
 # the latch half that drives it. Coordinates in this group are the cells' own.
 set base -0.27
 proc row_y {y} { return [expr {$y + $::base}] }
 rect m1 0 [row_y -0.24] $width [row_y 0.24]
 rect m1 0 [row_y 2.48] $width [row_y 2.96]
-place sky130_fd_sc_hd__nand2_1 Xclear $middle $base h
-place sky130_fd_sc_hd__nand2_1 Xset $middle $base
+place sky130_fd_sc_hd__nand2_1 Xclear [expr {$middle - 1.38}] $base
+place sky130_fd_sc_hd__nand2_1 Xset [expr {$middle + 1.38}] $base h
 rect nwell 0 [row_y 1.305] $width 6.65
 
-# Q from Xset's output to Xclear's B input
+# Q from Xset's output to Xclear's A input
 mcon 4.36 [row_y 2.2]
 rect m1 3.285 [row_y 2.085] 4.505 [row_y 2.315]
 rect m1 3.285 [row_y 1.19] 3.515 [row_y 2.315]
 mcon 3.40 [row_y 1.19]
-# QB from Xclear's output to Xset's B input, over Q on m2
+# QB from Xclear's output to Xset's A input, over Q on m2
 mcon 2.96 [row_y 1.7]
 via1 2.96 [row_y 1.7]
 rect m2 2.96 [row_y 1.6] 3.92 [row_y 1.8]
 via1 3.92 [row_y 1.7]
 rect m1 3.79 [row_y 1.19] 4.05 [row_y 1.7]
 mcon 3.92 [row_y 1.19]
-# the latch outputs reach the A inputs on m2
+# the latch outputs reach the B inputs on m2
 mcon 2.51 [row_y 1.2]
 via1 2.51 [row_y 1.2]
 mcon 4.81 [row_y 1.2]
@@ -194,17 +194,24 @@ mcon 0.75 17.2 0
 via1 0.75 17.2
 rect m2 0.65 15.8 0.85 17.2
 
-# hold capacitor
-# The bottom plate is VSS through the generator's m4 strip, which runs down
-# past the VSS stack to the VSS rail. The top plate (VREF_COLUMN) is reached on m4 from a stack
-# at y = 16.3, because no other m3 may come within 1.2 um of a MIM bottom plate.
-set cap [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 2.8 l 2.8]
-place $cap Xreference_hold $middle 19.4
+# reference hold
+# An nfet gate over a channel tied to VSS. VREF_COLUMN rises to the gate
+# contact on m2, and the source, drain and a substrate tap reach the VSS strap
+# on m4 at the right.
+set hold_y 19.8
+transistor $nfet Xreference_hold $middle $hold_y 2.0 1.0 1 bottom
 via1 $middle 16.3
-via2 $middle 16.3
-via3 $middle 16.3
-rect m4 3.51 16.11 3.81 18.3
-rect m4 5.49 [row_y -0.19] 5.97 17.95
+rect m2 3.56 16.3 3.76 [expr {$hold_y - 1.28}]
+via1 $middle [expr {$hold_y - 1.28}]
+rect m1 2.9 [expr {$hold_y + 0.9}] 4.42 [expr {$hold_y + 1.13}]
+rect m1 4.19 [expr {$hold_y - 0.115}] 5.9 [expr {$hold_y + 0.115}]
+rect psd 4.975 [expr {$hold_y - 0.205}] 5.225 [expr {$hold_y + 0.205}]
+licon_li psc 5.1 $hold_y
+mcon 5.1 $hold_y 0
+via1 5.73 $hold_y
+via2 5.73 $hold_y
+via3 5.73 $hold_y
+rect m4 5.49 [row_y -0.19] 5.97 [expr {$hold_y + 0.19}]
 via1 5.73 [row_y 0]
 via2 5.73 [row_y 0]
 via3 5.73 [row_y 0]
