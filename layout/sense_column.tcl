@@ -195,15 +195,20 @@ via1 0.75 17.2
 rect m2 0.65 15.8 0.85 17.2
 
 # reference hold
-# An nfet gate over a channel tied to VSS. VREF_COLUMN rises to the gate
-# contact on m2, and the source, drain and a substrate tap reach the VSS strap
-# on m4 at the right.
-set hold_y 19.8
-transistor $nfet Xreference_hold $middle $hold_y 2.0 1.0 1 bottom
+# An nfet gate over a channel tied to VSS. Its gate contact is on the far side
+# from PRE_N, and VREF_COLUMN reaches it on m3, which keeps PRE_N's rising edge
+# from lifting the hold. The source, drain and a substrate tap reach the VSS
+# strap on m4 at the right.
+set hold_y 19.595
+set hold_gate [expr {$hold_y + 1.275}]
+transistor $nfet Xreference_hold $middle $hold_y 2.0 1.0 1 top
 via1 $middle 16.3
-rect m2 3.56 16.3 3.76 [expr {$hold_y - 1.28}]
-via1 $middle [expr {$hold_y - 1.28}]
-rect m1 2.9 [expr {$hold_y + 0.9}] 4.42 [expr {$hold_y + 1.13}]
+via2 $middle 16.3
+rect m3 3.51 16.3 3.81 20.5
+via2 $middle 20.5
+rect m2 3.5 20.315 3.82 $hold_gate
+via1 $middle $hold_gate 1
+rect m1 2.9 [expr {$hold_y - 1.13}] 4.42 [expr {$hold_y - 0.9}]
 rect m1 4.19 [expr {$hold_y - 0.115}] 5.9 [expr {$hold_y + 0.115}]
 rect psd 4.975 [expr {$hold_y - 0.205}] 5.225 [expr {$hold_y + 0.205}]
 licon_li psc 5.1 $hold_y
