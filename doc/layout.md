@@ -72,13 +72,13 @@ rails.
 
 The sense column is 7.32 um wide, six bitcell pitches, so sixteen columns stand in six tiers under
 the array, each tier taking every sixth bitline. The width is set by the StrongARM's 3 um devices
-(the input pair and the cross-coupled pair, sized for offset in doc/notes/sense-offset.md) and the
-2.8 x 2.8 um MIM capacitor. The latch is mirrored about its centre line: the bitline half (X_ZERO,
-OUT_ZERO) on the left and the reference half on the right. From the bottom up:
+(the input pair and the cross-coupled pair, sized for offset in doc/notes/sense-offset.md). The
+latch is mirrored about its centre line: the bitline half (X_ZERO, OUT_ZERO) on the left and the
+reference half on the right. From the bottom up:
 
 | Band | Contents |
 |---|---|
-| SR latch | the two kit nand2_1 cells between the VSS and VDD rails (metal1, full width), with well and substrate taps beside them |
+| SR latch | the two kit nand2_1 cells between the VSS and VDD rails (metal1, full width), Xset flipped so that each B input is on the outer side, with well and substrate taps beside them |
 | pfets | reset pfets of X and OUT, and the cross-coupled pfets, all sources on the VDD rail |
 | gate band | SAE bars for the reset gates and the tail, the OUT gate columns, and the cross-coupling on metal2 |
 | nfets | cross-coupled nfets above their pfets, the tail beside them |
@@ -86,13 +86,19 @@ OUT_ZERO) on the left and the reference half on the right. From the bottom up:
 | input quad | Xin_bitline and Xin_reference, A B \| B A |
 | gate lines | RBL on metal2 to the A fingers, VREF_COLUMN on metal1 from the B fingers |
 | sampling | VREF and VDD lines on metal2, the precharge and reference sample pfets, PRE_N on metal1 |
-| capacitor | the hold capacitor, with RBL passing under it on metal2 to the top edge |
+| reference hold | the nfet hold (2.0/1.0 um) and its substrate tap, with RBL passing beside it on metal2 to the top edge |
 
 SAE runs across the column on metal3 and joins the left and right gate groups. VDD reaches the
-sampling pfets on a metal4 strap at the left edge, and VSS reaches the tail, the substrate tap and
-the capacitor's bottom plate on a metal4 strap at the right. The capacitor's top plate is reached
-on metal4 from a stack below it, because no other metal3 may come within 1.2 um of a MIM bottom
-plate.
+sampling pfets on a metal4 strap at the left edge, and VSS reaches the tail, the substrate taps
+and the hold's source and drain on a metal4 strap at the right. The hold's gate contact is on its
+far side from PRE_N, and VREF_COLUMN reaches it on metal3. With the contact next to PRE_N and a
+metal2 riser, PRE_N's rising edge lifted the hold about 7 mV more at ss, which came off every
+0's margin.
+
+The OUT nodes drive the B inputs of the nand2 pair, whose nfets sit on VSS, so each OUT node
+carries the same load whatever Q holds (doc/notes/sense-latch-history.md). The reference is held
+on an nfet gate rather than a MIM capacitor, because the MIM moves with the capacitor corner and
+the bitline does not (doc/notes/sense-offset-cap-corner.md).
 
 ### Common-centroid input pair
 
@@ -110,9 +116,9 @@ capacitance only, coupling included):
 
 | Node | ZERO side | ONE side |
 |---|---|---|
-| X | 3.51 fF | 3.28 fF |
-| OUT | 4.57 fF | 4.65 fF |
-| RBL / VREF_COLUMN | 2.76 fF | 3.38 fF |
+| X | 3.51 fF | 3.27 fF |
+| OUT | 4.58 fF | 4.66 fF |
+| RBL / VREF_COLUMN | 2.50 fF | 3.10 fF |
 
 LVS merges parallel fingers, so the schematic's `nf=1` lines match the layout as they stand. For
 its own simulation to see the layout's junctions, the input pair's lines would read
@@ -146,10 +152,10 @@ From `signoff run signoff/gc_array.toml -j 2` and `signoff run signoff/sense_col
 |---|---|---|
 | DRC (KLayout deck and Magic full rules) | no violation | no violation |
 | LVS | 544 devices and 68 ports match | 22 devices and 7 ports match |
-| Area (CELL.area_um2) | 1090.6 um2 | 157.5 um2 |
-| Wiring capacitance (CELL.wiring_fF) | 507 fF | 33.7 fF |
+| Area (CELL.area_um2) | 1090.6 um2 | 157.9 um2 |
+| Wiring capacitance (CELL.wiring_fF) | 507 fF | 33.0 fF |
 | Planted fault | gc_array_missing_rbl_via caught by LVS | none |
-| Run time on 2 cores | 65 s | 30 s |
+| Run time on 2 cores | 65 s | 25 s |
 
 The array's row is a write and a read of the far cells. benches/gc_array_read.sp writes a 1 into
 data column 15 and the replica cell of row 0 and reads them, then writes a 0 into column 15 and a 1
@@ -179,19 +185,21 @@ Q right. The read access at ss is budgeted at 5 ns against the specification's 6
 timing 0.6, decode and RWL 1.2, bitline 2.2, latch 0.5 and output 0.5 ns. With every other part
 on its budget the latch may take 1.5 ns, which is the row's bound. Its own share of 0.5 ns is
 missed at every corner. With the RWL read source the whole read access at ss is 5.11 ns (access
-bench, CI run of commit ec0d097), over this 5 ns budget but within the 6 ns limit. A second pass at 20 mV is a stretch row.
+bench, CI run of commit ec0d097), over this 5 ns budget but within the 6 ns limit. With the
+present column the same bench gives 5.14 ns (array and columns extracted). A second pass at
+20 mV is a stretch row.
 
 | Corner | SAE to Q at 50 mV (row, at most 1.5 ns) | Wrong reads at 20 mV (stretch, 0) | SAE to Q at 20 mV |
 |---|---|---|---|
-| tt | 0.71 ns | 0 | 1.04 ns |
-| ss | 1.03 ns | 2 | not printed |
-| ff | 0.54 ns | 2 | not printed |
-| sf | 0.79 ns | 0 | 1.38 ns |
-| fs | 0.98 ns | 0 | 1.29 ns |
+| tt | 0.65 ns | 0 | 0.76 ns |
+| ss | 0.86 ns | 0 | 1.03 ns |
+| ff | 0.54 ns | 0 | 0.61 ns |
+| sf | 0.73 ns | 0 | 0.91 ns |
+| fs | 0.90 ns | 0 | 1.04 ns |
 
-At ss and ff a 0 that follows a 1 needs more than 20 mV, on the schematic too
-(doc/notes/sense-latch-history.md). With `--schematic` the same bench gives 0.53 ns at tt and
-0.77 ns at ss for 50 mV, so the layout adds about 0.2 to 0.3 ns.
+Before the nfet hold and the B inputs, ss and ff read two of the five 20 mV reads wrong
+(doc/notes/sense-latch-history.md). With `--schematic` the same bench gives 0.48 ns at tt and
+0.62 ns at ss for 50 mV, with every 20 mV read right, so the layout adds about 0.2 ns.
 
 ## Not done
 
