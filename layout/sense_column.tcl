@@ -196,9 +196,9 @@ rect m2 0.65 15.8 0.85 17.2
 
 # reference hold
 # An nfet gate over a channel tied to VSS. Its gate contact is on the far side
-# from PRE_N, and VREF_COLUMN reaches it on m3, which keeps PRE_N's rising edge
-# from lifting the hold. The source, drain and a substrate tap reach the VSS
-# strap on m4 at the right.
+# from PRE_N, and VREF_COLUMN reaches it on m3, so PRE_N's rising edge lifts
+# the hold less. The source, drain and a substrate tap reach the VSS strap on
+# m4 at the right.
 set hold_y 19.595
 set hold_gate [expr {$hold_y + 1.275}]
 transistor $nfet Xreference_hold $middle $hold_y 2.0 1.0 1 top

@@ -25,9 +25,10 @@ The history proper is the SR latch. OUT_ONE and OUT_ZERO drove the A inputs of t
 cells, whose nfets sit next to the output. With the other input high the nfet below pulls the
 middle node to VSS and the A nfet's channel is inverted, and with it low that node floats up
 and the channel is gone. The OUT node on the side that won last time therefore carried less
-load, by up to the channel of a 0.65/0.15 um nfet (about 0.9 fF), and the latch leaned toward repeating itself. We measured it by running the
-sense_offset bench both ways on scratch copies of the extracted netlist, once stepping RBL up
-from a 1 (as the bench does) and once down from a 0:
+load, by up to the channel of a 0.65/0.15 um nfet (about 0.9 fF), and the latch leaned toward
+repeating itself. We measured it by running the sense_offset bench both ways on scratch copies
+of the extracted netlist, once stepping RBL up from a 1 (as the bench does) and once down from
+a 0:
 
 | Netlist | ss up / down | tt | ff | ss at 1.98 V, high caps |
 |---|---|---|---|---|
