@@ -102,8 +102,12 @@ for the same reason: a width imbalance in the comparator's pair moved it by 60 t
 200 mV between corners.
 
 Before the read, each column's reference pfet (gated by PRE_N) has copied VREF
-onto a 15.7 fF MIM capacitor. While the latch fires both inputs float and take a
-similar kick from it (see doc/notes/sense-kickback.md).
+onto an nfet gate of 2.0/1.0 um in inversion, about 16 fF. While the latch fires both inputs
+float and take a similar kick from it (see doc/notes/sense-kickback.md). A MIM hold of the same
+size moved by about 18% between the capacitor corners while the bitline did not, and the offset
+with it by 35 to 49 mV (doc/notes/sense-offset-cap-corner.md). The OUT nodes drive the B inputs
+of the SR latch's nand2 cells, whose load does not change with Q, so the column does not lean
+toward its last decision (doc/notes/sense-latch-history.md).
 
 ## Write
 
@@ -296,7 +300,7 @@ signoff/pending.
 | StrongARM tail | 1/0.3 | weak, so the input pair integrates before regeneration |
 | RBL precharge, reference sample | 1/0.15 | |
 | VREF decoupling | 20 x 25 MIM, 1 pF | 16 latches firing together |
-| column reference hold | 2.8 x 2.8 MIM, 15.7 fF | close to the RBL capacitance |
+| column reference hold | nfet_01v8 gate 2.0/1.0, about 16 fF | close to the RBL capacitance, and it follows no capacitor corner |
 | replica comparator pair | 1/0.3 nfet, 0.42/0.5 tail | fast enough at ss; on only while RWL_EN is high |
 | replica trip divider | res_high_po 0.35/30 and 0.35/10, 0.42/0.15 pfet switch | VDD - 150 mV by ratio, about 5 uA while RWL_EN is high |
 | replica second-stage load | 0.42/1 nfet | keeps the second stage's trip near the first's |

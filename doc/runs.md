@@ -96,6 +96,11 @@ not cancel. Two of the crossings miss the 90 mV read limit: ss with low resistor
 (58.1 mV, where the bitlines carry less capacitance and a 0 swings further before SAE) and ss at
 1.98 V, where a 0 with 89 mV at SAE was read as a 1.
 
+With the reference held on an nfet gate instead of the MIM capacitor and the SR latch driven on
+its B inputs (commits 7ed564b and c39f817, doc/notes/sense-offset-cap-corner.md), the same bench
+without mismatch (extracted) reads -2.3 mV at ss_low_rc, -1.4 mV at ff_high_rc, +2.0 mV at
+ss_cold_high, -1.4 mV at ff, -2.3 mV at ss, -0.9 mV at tt, +1.9 mV at sf and -2.9 mV at fs.
+
 The margin bench was run again at the five crossings on the netlist of commit 22028f2 (RWL read
 source and trimmed periphery), same command form, array and columns extracted. Every read came
 out right and both misses are gone. The sense_offset runs were not repeated, because neither
