@@ -1,7 +1,7 @@
 * ctrl_timing: input registers and the self-timed read, write and refresh sequence
 
 .subckt ctrl_timing CLK EN WE RE REF ADDR0 ADDR1 ADDR2 ADDR3 SWUNG A0 A1 A2 A3
-+ PRE_N GO_READ RWL_EN SAE WWL_EN WBL_EN_D WBL_EN_R WBL_REP WCLK WCLK_N VDD VSS
++ PRE_N GO_READ RWL_EN SAE WWL_EN WBL_EN_D_N WBL_EN_R_N WBL_REP WCLK WCLK_N VDD VSS
 * address registers
 Xreg_a0 CLK ADDR0 VSS VSS VDD VDD A0 sky130_fd_sc_hd__dfxtp_1
 Xreg_a1 CLK ADDR1 VSS VSS VDD VDD A1 sky130_fd_sc_hd__dfxtp_1
@@ -75,21 +75,28 @@ Copen_wire WINDOW_OPEN VSS 1f
 * WWL closes first and WBL returns to 0 V one delay later, so a written 1 is
 * never pulled down through a write device that is still on.
 Xwwl_en WINDOW_OPEN WINDOW VSS VSS VDD VDD WWL_EN sky130_fd_sc_hd__and2_1
-Xwbl_delay WINDOW_OPEN VSS VSS VDD VDD WBL_OPEN sky130_fd_sc_hd__dlygate4sd1_1
+* The buf_1 after the delay gate keeps WBL about as far behind WWL as the two-stage a22o did
+* before the one-stage o22ai took its place.
+Xwbl_delay WINDOW_OPEN VSS VSS VDD VDD WBL_DELAYED sky130_fd_sc_hd__dlygate4sd1_1
+Xwbl_delay_out WBL_DELAYED VSS VSS VDD VDD WBL_OPEN sky130_fd_sc_hd__buf_1
 Xwbl_off WBL_OPEN WINDOW VSS VSS VDD VDD WBL_OFF sky130_fd_sc_hd__nor2b_1
 Cwbl_open_wire WBL_OPEN VSS 1f
 
-* bitline enables
+* bitline enables, active low for the o22ai in each write driver
+* A nand2_2 each: the o22ai pulls WBL down in one stage, so WBL falls only as fast as its
+* enable rises across 16 fF of wire and sixteen inputs. With a nand2_1 WBL came back to
+* 0 V 0.38 ns later after a refresh at ss.
 Xwbl_en WBL_OPEN WINDOW VSS VSS VDD VDD WBL_EN sky130_fd_sc_hd__and2_1
-Xwbl_en_d WBL_EN GO_WRITE VSS VSS VDD VDD WBL_EN_D sky130_fd_sc_hd__and2_1
-Xwbl_en_r WBL_EN REF_Q VSS VSS VDD VDD WBL_EN_R sky130_fd_sc_hd__and2_1
+Xwbl_en_d WBL_EN GO_WRITE VSS VSS VDD VDD WBL_EN_D_N sky130_fd_sc_hd__nand2_2
+Xwbl_en_r WBL_EN REF_Q VSS VSS VDD VDD WBL_EN_R_N sky130_fd_sc_hd__nand2_2
 Cwbl_en_wire WBL_EN VSS 2f
 
 * replica write bitline: a 1 with every write and refresh of the row
-* It is buffered so that it returns to 0 V no earlier than the data WBLs behind their a22o.
-* Driven straight from WBL_EN, it fell while WWL was still rising and the replica cell lost
-* about 0.25 V of its write boost at sf (doc/notes/window-timer.md).
-Xwbl_rep WBL_EN VSS VSS VDD VDD WBL_REP sky130_fd_sc_hd__buf_1
+* A nand2 of the two active-low enables, so WBL_REP falls on the same edge and through the same
+* two series nfets as a data WBL behind its o22ai, and the replica cell keeps the write boost of
+* the 1s beside it. A buf_1 on WBL_EN let it fall before WWL began to rise, and the replica
+* stored its 1 about 0.3 V below the data at tt (doc/notes/replica-write-boost.md).
+Xwbl_rep WBL_EN_D_N WBL_EN_R_N VSS VSS VDD VDD WBL_REP sky130_fd_sc_hd__nand2_1
 
 * end of the sequence
 Xdone WBL_OFF READ_DONE VSS VSS VDD VDD DONE_N sky130_fd_sc_hd__nor2_1

@@ -2,7 +2,7 @@
 
 .subckt mem_core CLK EN ADDR0 ADDR1 ADDR2 ADDR3 WE RE REF D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 VREF Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VSS
 Xctrl CLK EN WE RE REF ADDR0 ADDR1 ADDR2 ADDR3 SWUNG A0 A1 A2 A3
-+ PRE_N GO_READ RWL_EN SAE WWL_EN WBL_EN_D WBL_EN_R WBL_REP WCLK WCLK_N VDD VSS ctrl_timing
++ PRE_N GO_READ RWL_EN SAE WWL_EN WBL_EN_D_N WBL_EN_R_N WBL_REP WCLK WCLK_N VDD VSS ctrl_timing
 
 * The replica comparator runs only until SAE. Once tripped, its second stage conducts into an
 * always-on load, and on GO_READ it stayed on through the whole write-back of a refresh.
@@ -24,8 +24,8 @@ Xvref_decap VREF VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=25
 * estimated wire loads of the lines that run across all sixteen columns
 Csae_wire SAE VSS 20f
 Cprecharge_wire PRE_N VSS 20f
-Cwbl_en_d_wire WBL_EN_D VSS 16f
-Cwbl_en_r_wire WBL_EN_R VSS 16f
+Cwbl_en_d_wire WBL_EN_D_N VSS 16f
+Cwbl_en_r_wire WBL_EN_R_N VSS 16f
 Cwclk_wire WCLK VSS 16f
 Cwclk_n_wire WCLK_N VSS 16f
 
@@ -46,20 +46,20 @@ Xsense12 RBL12 VREF PRE_N SAE Q12 VDD VSS sense_column
 Xsense13 RBL13 VREF PRE_N SAE Q13 VDD VSS sense_column
 Xsense14 RBL14 VREF PRE_N SAE Q14 VDD VSS sense_column
 Xsense15 RBL15 VREF PRE_N SAE Q15 VDD VSS sense_column
-Xwrite0 D0 WCLK WCLK_N Q0 WBL_EN_D WBL_EN_R WBL0 VDD VSS write_driver
-Xwrite1 D1 WCLK WCLK_N Q1 WBL_EN_D WBL_EN_R WBL1 VDD VSS write_driver
-Xwrite2 D2 WCLK WCLK_N Q2 WBL_EN_D WBL_EN_R WBL2 VDD VSS write_driver
-Xwrite3 D3 WCLK WCLK_N Q3 WBL_EN_D WBL_EN_R WBL3 VDD VSS write_driver
-Xwrite4 D4 WCLK WCLK_N Q4 WBL_EN_D WBL_EN_R WBL4 VDD VSS write_driver
-Xwrite5 D5 WCLK WCLK_N Q5 WBL_EN_D WBL_EN_R WBL5 VDD VSS write_driver
-Xwrite6 D6 WCLK WCLK_N Q6 WBL_EN_D WBL_EN_R WBL6 VDD VSS write_driver
-Xwrite7 D7 WCLK WCLK_N Q7 WBL_EN_D WBL_EN_R WBL7 VDD VSS write_driver
-Xwrite8 D8 WCLK WCLK_N Q8 WBL_EN_D WBL_EN_R WBL8 VDD VSS write_driver
-Xwrite9 D9 WCLK WCLK_N Q9 WBL_EN_D WBL_EN_R WBL9 VDD VSS write_driver
-Xwrite10 D10 WCLK WCLK_N Q10 WBL_EN_D WBL_EN_R WBL10 VDD VSS write_driver
-Xwrite11 D11 WCLK WCLK_N Q11 WBL_EN_D WBL_EN_R WBL11 VDD VSS write_driver
-Xwrite12 D12 WCLK WCLK_N Q12 WBL_EN_D WBL_EN_R WBL12 VDD VSS write_driver
-Xwrite13 D13 WCLK WCLK_N Q13 WBL_EN_D WBL_EN_R WBL13 VDD VSS write_driver
-Xwrite14 D14 WCLK WCLK_N Q14 WBL_EN_D WBL_EN_R WBL14 VDD VSS write_driver
-Xwrite15 D15 WCLK WCLK_N Q15 WBL_EN_D WBL_EN_R WBL15 VDD VSS write_driver
+Xwrite0 D0 WCLK WCLK_N Q0 WBL_EN_D_N WBL_EN_R_N WBL0 VDD VSS write_driver
+Xwrite1 D1 WCLK WCLK_N Q1 WBL_EN_D_N WBL_EN_R_N WBL1 VDD VSS write_driver
+Xwrite2 D2 WCLK WCLK_N Q2 WBL_EN_D_N WBL_EN_R_N WBL2 VDD VSS write_driver
+Xwrite3 D3 WCLK WCLK_N Q3 WBL_EN_D_N WBL_EN_R_N WBL3 VDD VSS write_driver
+Xwrite4 D4 WCLK WCLK_N Q4 WBL_EN_D_N WBL_EN_R_N WBL4 VDD VSS write_driver
+Xwrite5 D5 WCLK WCLK_N Q5 WBL_EN_D_N WBL_EN_R_N WBL5 VDD VSS write_driver
+Xwrite6 D6 WCLK WCLK_N Q6 WBL_EN_D_N WBL_EN_R_N WBL6 VDD VSS write_driver
+Xwrite7 D7 WCLK WCLK_N Q7 WBL_EN_D_N WBL_EN_R_N WBL7 VDD VSS write_driver
+Xwrite8 D8 WCLK WCLK_N Q8 WBL_EN_D_N WBL_EN_R_N WBL8 VDD VSS write_driver
+Xwrite9 D9 WCLK WCLK_N Q9 WBL_EN_D_N WBL_EN_R_N WBL9 VDD VSS write_driver
+Xwrite10 D10 WCLK WCLK_N Q10 WBL_EN_D_N WBL_EN_R_N WBL10 VDD VSS write_driver
+Xwrite11 D11 WCLK WCLK_N Q11 WBL_EN_D_N WBL_EN_R_N WBL11 VDD VSS write_driver
+Xwrite12 D12 WCLK WCLK_N Q12 WBL_EN_D_N WBL_EN_R_N WBL12 VDD VSS write_driver
+Xwrite13 D13 WCLK WCLK_N Q13 WBL_EN_D_N WBL_EN_R_N WBL13 VDD VSS write_driver
+Xwrite14 D14 WCLK WCLK_N Q14 WBL_EN_D_N WBL_EN_R_N WBL14 VDD VSS write_driver
+Xwrite15 D15 WCLK WCLK_N Q15 WBL_EN_D_N WBL_EN_R_N WBL15 VDD VSS write_driver
 .ends mem_core

@@ -34,11 +34,12 @@ Xload_mirror_b OUT MIRROR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 nf=1 
 Xload_mirror_c OUT MIRROR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * second stage: OUT falls once RBL_REP is below the trip level
-* The load scales with the tail (0.42/1 against 0.42/4 before), which keeps the second
-* stage's own trip within about 85 mV of the first stage's at every corner. The gain device
-* is twice the mirror's width, as it was before the mirror went to three fingers.
-Xgain RISE OUT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.0 l=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xgain_load RISE VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The gain device has the mirror's width (3 um) and its load 0.42/2 half the current of the
+* 0.42/1 that went with a 6 um gain device. The ratio keeps the second stage's own trip where
+* it was at every corner, and once the comparator has tripped the stage draws half as much
+* until RWL_EN turns it off.
+Xgain RISE OUT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.0 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xgain_load RISE VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.0 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xout RISE VSS VSS VDD VDD SWUNG sky130_fd_sc_hd__buf_1
 
 * estimated wire loads

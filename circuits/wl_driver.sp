@@ -1,12 +1,13 @@
 * wl_driver: 4:16 row decoder with read and write wordline drivers
 
 .subckt rwl_nand A B Y SOURCE VDD VSS
-* the series pull-down carries the read current of up to 16 stored 1s with
-* little drop beside that of the read source below
+* The series pull-down is 3 um, half its width before the read source existed. Its 1.1 kOhm
+* at tt now sits in series with the 4.3 kOhm below, so it adds a little to the throttling
+* of the 1s, and every read wordline select switches half the gate.
 Xpull_up_a Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xpull_up_b Y B VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xpull_down_a Y A MID VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xpull_down_b MID B SOURCE VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xpull_down_a Y A MID VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xpull_down_b MID B SOURCE VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends rwl_nand
 
 .subckt wwl_nand A B Y VDD VSS

@@ -267,24 +267,48 @@ a little, which the margin after 300 us above shows.
 
 ## Power
 
-From `signoff sim signoff/rasp_keeper.toml power --corner tt` (array and columns extracted, the
-rest schematic): one refresh sweep of all 1s took 129.3 pJ in the CI run of commit cfaf6f1
-against the specification's 100 pJ, and the idle current with the detector off and CLK stopped
-was 0.031 uA against 0.25 uA. The sweep was 77.3 pJ with the first sense latch, 128.0 pJ with
-the enlarged one, and the replica trip change added about 5.5 pJ (its divider and larger tail). The enlarged latch
-(doc/notes/sense-offset.md) charges about 40 fF of its own nodes a decision, and the 1s swing
-further before SAE than they did. With the RWL read source the sweep took 123.4 pJ and the idle
-current was 0.029 uA (array and columns extracted, doc/notes/read-source-resistor.md).
+From `signoff sim signoff/rasp_keeper.toml power --corner tt --samples 0 -j 1` (array and columns
+extracted, the rest schematic), one refresh sweep of all 1s takes 99.21 pJ against the
+specification's 100 pJ, and the idle current with the detector off and CLK stopped is 0.035 uA
+against 0.25 uA (design run on the netlist of doc/notes/refresh-energy-trim.md).
 
-With the trimmed periphery (doc/notes/periphery-trim.md) the same bench gave 110.9 pJ and
-0.030 uA in a design run. A copy of the bench with a 0 V source in the supply of each part
-splits that sweep into 46.0 pJ in the sense columns, 16.2 pJ in wl_driver, mostly the RWL
-drivers recharging the swung RBLs through the cells, 14.2 pJ in the WBL drivers for the
-write-back of sixteen 1s, 11.7 pJ in the SAE and PRE_N buffers, 4.4 pJ in replica_sense, and
-18.5 pJ in the registers, the sequence, the clock gate and the buffers at the pins. Most of the
-periphery's share is the charge of the lines it drives. With both changes together the bench
-gave 107.95 pJ and 0.028 uA (design run on the netlist that CI now runs), so the row stands in
-signoff/pending.
+A copy of the bench with a 0 V source in the supply of each part splits the sweep as below. Most
+of it is the charge of lines that every refresh must swing: the StrongARM's own nodes, sixteen
+WBLs, SAE and PRE_N across sixteen columns, and the RBLs of the 1s.
+
+| Part | pJ a sweep |
+|---|---|
+| sense columns (StrongARM 42.2, RBL precharge 2.9, data latch 0.7) | 45.8 |
+| WBL drivers, write-back of sixteen 1s | 10.9 |
+| SAE buffer | 7.4 |
+| replica comparator, divider and RBL_REP precharge | 4.7 |
+| PRE_N buffer | 4.3 |
+| window, timer and WBL delay | 4.3 |
+| WBL enables and WBL_REP | 4.1 |
+| registers and command flops | 4.0 |
+| clock gate, write clock and pin buffers | 3.7 |
+| WWL drivers and write predecode | 3.2 |
+| read sequence | 2.8 |
+| RWL drivers | 2.2 |
+| read predecode and address decode | 1.7 |
+
+The sweep came down from 107.95 pJ (commit deefb76) with these changes:
+
+- Each WBL is driven by one o22ai stage on active-low enables instead of an a22o, whose inner
+  node switched with every write-back.
+- The RWL pull-downs are 3 um instead of 6 um, so a read switches half the gate.
+- The replica comparator's second stage runs at half the current.
+- WBL_REP falls with the data WBLs, so the replica cell keeps the same write boost as the 1s it
+  times (doc/notes/replica-write-boost.md). SAE then fires earlier and the 1s swing less.
+
+The split before and after each change, the other checks, and what was tried and not kept are in
+doc/notes/refresh-energy-trim.md.
+
+Earlier, the sweep was 77.3 pJ with the first sense latch and 128.0 pJ with the enlarged one,
+which charges about 40 fF of its own nodes a decision (doc/notes/sense-offset.md). The write-only
+data clock, the RWL read source and the trimmed periphery then brought it to 107.95 pJ
+(doc/notes/refresh-energy-breakdown.md, doc/notes/read-source-resistor.md,
+doc/notes/periphery-trim.md).
 
 ## Sizes
 
