@@ -45,3 +45,5 @@ new write clock. The same split bench then gave 123.8 pJ. The write sequence, de
 clocks and input buffers together now take about 26 pJ, so the limit cannot be met from them alone. The largest lever left is the swing of
 the 1s: if SAE fired when a 1 had swung the planned 1.6 x 200 mV instead of 1.2 V, the RWL and
 precharge shares would shrink by roughly two thirds. The row stands in signoff/pending.
+
+The row was met later, at 99.21 pJ, with the changes of doc/notes/refresh-energy-trim.md.
