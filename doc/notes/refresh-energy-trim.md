@@ -45,9 +45,9 @@ The changes are listed under Fix. Within the sense columns the StrongARM took 42
 - The WBL drivers' a22o switched its inner node (the aoi22 output and the gate of a 1.65 um output
   inverter) with every write-back, about a fifth of their charge.
 - Of the RWL drivers' 5.9 pJ, the selected row's pull-ups took 19 fC a read and the fifteen others
-  199 fC, mostly 2.5 to 4 ns after the edge. That is bitline charge: after SAE and when WBL rises,
-  the boosted 1s of the unselected rows recharge the swung RBLs from their own RWLs. It follows
-  the swing of the 1s, not the drivers.
+  199 fC, mostly 2.5 to 4 ns after the edge, while the RBLs of the 1s were low. That charge goes
+  through the boosted 1s of the unselected rows into the RBLs, so it follows how far and how long
+  the 1s swing, not the drivers' sizes.
 - The replica cell was written about 0.3 V below the data 1s, so SAE waited for a slow replica
   and a fresh 1 swung 0.58 V by SAE at tt (doc/notes/replica-write-boost.md).
 - The replica comparator's tail draws about 85 uA while RWL_EN is high.
@@ -63,9 +63,11 @@ The changes are listed under Fix. Within the sense columns the StrongARM took 42
 | 3. WBL_REP is a nand2_1 of the two enables, and a buf_1 follows the WBL delay gate. | ctrl_timing.sp | 99.2 pJ |
 
 Change 1 saved 3.3 pJ in the WBL drivers. The narrower pull-down stack has about 1.1 kOhm at tt,
-0.6 kOhm more than before, in series with the 4.3 kOhm read source, which slows the read, so the comparator stayed on longer (0.7 pJ more) while
-the row drivers and decoders saved 1.8 pJ. Change 3 let the replica trip as early as the data
-1s allow, which cut the comparator's time on and the swing the unselected rows recharge.
+0.6 kOhm more than before, in series with the 4.3 kOhm read source. That slows the read, so the
+comparator stayed on longer (0.7 pJ more), while the row drivers and decoders saved 1.8 pJ.
+Change 3 made SAE fire 0.5 ns earlier at tt (2.55 ns after the edge in the copy, against 3.05 ns
+after change 2), which cut the comparator's share by 1.7 pJ and that of the RWL drivers and the
+RBL precharge by 2.9 pJ.
 
 mem_core has 1,769 transistors, 8 more than before: ctrl_timing went from 348 to 356 (two nand2_2
 for two and2_1, a nand2_1 for a buf_1 and the new buf_1). A write driver still has 18.
@@ -77,7 +79,8 @@ with the extra gates in the write drivers and ctrl_timing.
 
 - nand2_1 for the two enables. The o22ai pulls WBL down in one stage, so WBL fell as slowly as
   the enable rose across its 16 fF and sixteen inputs, and came back to 0 V 12.00 ns after a
-  refresh at ss against 11.62 ns before (access bench, extracted). nand2_2 gave 11.51 ns.
+  refresh at ss against 11.62 ns before (access bench, extracted). With nand2_2 and the new write
+  drivers alone it was 11.51 ns.
 - A smaller comparator tail, in a scratch bench of replica_sense alone at the five corners with
   RBL_REP ramped at 0.3 and 1 V/ns. A 0.42/1 tail with a 0.42/2 load took a third less charge and
   tripped 40 to 70 ps later; a 0.42/2 tail with a 0.42/4 load took 57% less and tripped 0.2 to
@@ -89,9 +92,10 @@ with the extra gates in the write drivers and ctrl_timing.
   above each. A scratch deck of the timer gave 16 fC less a window at tt, but the window grew by
   7% at ss and shrank by 3% at fs, so it would need retuning for 0.5 pJ.
 - Holding WBL at its refreshed value from one refresh to the next. This could save most of the
-  10.9 pJ of the WBL drivers, but WBL may not stay high while the clock is stopped, so it needs a
-  timeout, and a WBL that falls at the start of a following read would disturb its RBL: when the WBLs
-  rose in a write-back, RBL7 and RBL0 rose by 0.2 and 0.4 V in these runs. Not built.
+  10.9 pJ of the WBL drivers, but an idle WBL must sit at 0 V to keep the 0s, so a stopped clock
+  would need a timeout. A WBL that falls at the start of a following read would also disturb its
+  RBL: when the WBLs rose in a write-back, RBL7 and RBL0 rose by 0.2 and 0.4 V in these runs.
+  Not built.
 
 ## Runs
 
@@ -111,8 +115,9 @@ columns extracted, the rest schematic. Before is the netlist of commit deefb76, 
 | margin, replica_inputs_swapped.patch applied to a copy | fs | | -145.1 mV, 2 wrong reads, so read_margin_leaky_cell fails |
 
 The fs margin lost 6.7 mV with change 1 (150.6 mV), 5 mV with change 2 (145.6 mV) and 1.7 mV with
-change 3. The access run with only the narrower pull-downs
-read 5.25 ns at ss, and the one with only the new write drivers 5.02 ns.
+change 3. Access at ss read 5.25 ns with the narrower pull-downs alone and 5.02 ns with the new
+write drivers alone. After change 2, read_swing gave 178.6 mV at ss and 168.8 mV at sf, and the
+margin bench 174.8 mV at ff.
 
 Not run on the final netlist: the whole-macro and coldcal benches, tools/retention.py, the
 hold-disturbed bench and the crossings. The sense column is unchanged, so sense_offset stands.
