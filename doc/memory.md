@@ -112,7 +112,8 @@ toward its last decision (doc/notes/sense-latch-history.md).
 ## Write
 
 A write opens a window from the clock edge. WWL of the addressed row is pulled to
-0 V and every WBL is driven with its D bit by a kit a22o.
+0 V and every WBL is driven with its D bit by one kit o22ai stage, on the inverted D and
+active-low enables (doc/notes/refresh-energy-trim.md).
 
 Each D bit is held by an eight-transistor latch (a transmission gate, an inverter and a clocked
 inverter back) that is transparent while WCLK is low. ctrl_timing makes WCLK_N with a nand2 of
@@ -126,8 +127,9 @@ inverter after each. Because they are pfets like the write device, the window is
 a 0 is written slowest: 3.5 ns at tt, 5.2 ns at sf and 6.3 ns at ss, against 2.5 ns at ff
 (doc/notes/window-timer.md). At its end WWL returns to VDD first, and every WBL returns
 to 0 V one dlygate4sd1 later, so a written 1 is never pulled down through a write
-device that is still on. WBL_REP has its own buf_1 after the WBL enable, so the replica cell's
-bitline falls no earlier than the data WBLs behind their a22o. The window and the return of WBL
+device that is still on. WBL_REP is a nand2 of the two active-low enables, so the replica cell's
+bitline moves on the same edge as the data WBLs and keeps its write boost
+(doc/notes/replica-write-boost.md). The window and the return of WBL
 do not depend on CLK, so a clock that stops low right after a write still leaves every WBL at
 0 V.
 
@@ -316,7 +318,7 @@ doc/notes/periphery-trim.md).
 |---|---|---|
 | write pfet | 0.42/0.75 | threshold sigma near 10.4 mV, copied by the detector |
 | read nfet | 0.42/0.5 | storage node gate, tens of uA for a fresh 1 |
-| RWL pull-down (two in series) | 6/0.15 | carries up to 16 read currents with about 0.1 V of drop |
+| RWL pull-down (two in series) | 3/0.15 | in series with the 4.3 kOhm read source, which sets the current (doc/notes/refresh-energy-trim.md) |
 | RWL read source | res_high_po 1.41/17.6, about 4.3 kOhm | throttles boosted 1s when cold, leaves leaky 1s when hot (doc/notes/read-source-resistor.md) |
 | WWL pull-down (two in series) | 2/0.15 | 16 write gates and wire |
 | StrongARM input pair | 3/0.5 | 1.5 um2 each |
@@ -337,9 +339,10 @@ WCLK and WCLK_N, and 0.5 to 1 fF on the latch nodes. The array and the sense col
 
 ## Simulation
 
-mem_core has 1,761 transistors: 544 in the array and its replica column, 21 in each sense
-column, 18 in each write driver, 224 in wl_driver, 348 in ctrl_timing and 21 in replica_sense.
-It had 1,925 before the periphery was trimmed and 2,016 with the kit dlxtn data latches. That is
+mem_core has 1,785 transistors: 544 in the array and its replica column, 22 in each sense
+column (the reference hold is now an nfet gate), 18 in each write driver, 224 in wl_driver, 356
+in ctrl_timing and 21 in replica_sense. It had 1,761 before the energy changes and the nfet hold,
+1,925 before the periphery was trimmed and 2,016 with the kit dlxtn data latches. That is
 still above the 1,500 we aimed at.
 
 The whole-macro bench at tt (`signoff sim signoff/rasp_keeper.toml macro --corner tt`, array and
