@@ -26,7 +26,7 @@ save v(xtop.xmem.rbl8) v(xtop.xmem.rbl9) v(xtop.xmem.rbl10) v(xtop.xmem.rbl11)
 save v(xtop.xmem.rbl12) v(xtop.xmem.rbl13) v(xtop.xmem.rbl14) v(xtop.xmem.rbl15)
 save v(xtop.xmem.sae)
 * At xtrtol 3 and 4 the GO_READ and GO_WRITE flops flipped by themselves, about 5 ns into
-* a write window, in four of six sf runs (doc/notes/command-flop-flips.md).
+* a write window, in five of six sf runs (doc/notes/command-flop-flips.md).
 set xtrtol=2
 stop when v(DONE) > 0.5
 tran 1n 4m 0 200n

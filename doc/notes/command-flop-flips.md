@@ -25,6 +25,7 @@ change taken back, and three more with tighter tolerances:
 | xtrtol 4, the old sense column | GO_READ three times, 5.1 to 5.3 ns into writes | 0 |
 | xtrtol 4, the painted bitcell | GO_READ once, GO_WRITE once 8.3 ns into the last refresh | 0 |
 | xtrtol 3 | GO_WRITE once, 7.8 ns into the last refresh | 0 |
+| xtrtol 3, with the refresh energy changes as well | GO_READ once, 5.5 ns into a write, and GO_WRITE once, 7.9 ns into the last refresh | 0 |
 | xtrtol 4 with reltol 5e-4 | none | 0 |
 | xtrtol 2 | none | 0 |
 
