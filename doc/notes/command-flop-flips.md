@@ -28,6 +28,7 @@ change taken back, and three more with tighter tolerances:
 | xtrtol 3, with the refresh energy changes as well | GO_READ once, 5.5 ns into a write, and GO_WRITE once, 7.9 ns into the last refresh | 0 |
 | xtrtol 4 with reltol 5e-4 | none | 0 |
 | xtrtol 2 | none | 0 |
+| xtrtol 2, with the refresh energy changes as well | none | 0 |
 
 Every flip came 5.1 to 5.5 ns after a write window opened (in a refresh the write-back window
 opens about 2.7 ns after the edge). That is where the window timer's slow node, rising through
@@ -40,6 +41,7 @@ the two saved flops, which we have not explained and take to be the same kind of
 
 benches/macro.sp (and coldcal, which runs it) sets `set xtrtol=2`. The sf run took 43.5
 minutes against 31 at xtrtol 4 (26,055 time points against 19,203) and read 0 bit errors with
-a sense margin of 170.6 mV. One sample is clean at 2, so the flips could still come back at
+a sense margin of 170.6 mV, and with the energy changes 0 bit errors, 173.7 mV and 44.6
+minutes. Two samples are clean at 2, so the flips could still come back at
 another corner. A window timer that ends in a regenerative stage would take the slow crossing
 away from the simulator, and it is the next thing to try.
