@@ -6,6 +6,36 @@ every row at its corners; its figures are in the README and at the end of this p
 
 ## Design runs
 
+### Netlist of commit 78caf66
+
+This netlist adds four changes to the one below: the table from the read-source retention study
+(commit deefb76), the bitcell placed by the kit's device generator (commit 4560cbc,
+doc/layout.md), the sense column's nfet reference hold and B-input SR latch (commits 7ed564b and
+c39f817, doc/notes/sense-offset-cap-corner.md, doc/notes/sense-latch-history.md), and the refresh
+energy changes (commit e3efbd7, doc/notes/refresh-energy-trim.md). Each change was run on its
+own before they were merged, with the array and columns extracted:
+
+| Run | Corner | Figures | Netlist |
+|---|---|---|---|
+| `signoff run signoff/gc_array.toml -j 2` | five corners | SIGNOFF PASS, DRC clean, LVS matched, far read ratio 11.2 (sf) to 56.6 (fs), 1090.6 um2 | generator bitcell |
+| margin | fs, ff | 164.3 mV, 175.3 mV (157.3 and 173.5 mV with the painted cell) | generator bitcell |
+| read_swing | ss, sf | 179.9 mV, 171.1 mV (176.6 and 167.8 mV with the painted cell) | generator bitcell |
+| `signoff run signoff/sense_column.toml -j 2` | five corners | SIGNOFF PASS, decision 0.54 (ff) to 0.90 ns (fs), no wrong read at 20 mV | nfet hold |
+| sense_offset, `--samples 40` | ff | sigma 7.89 mV, mean -0.5 mV | nfet hold |
+| access | ss | read access 5.14 ns | nfet hold |
+| margin | fs, ff | 162.8 mV, 172.2 mV | nfet hold |
+| read_swing | ss, sf | 170.4 mV, 164.5 mV | nfet hold |
+| power | tt | sweep 108.27 pJ | nfet hold |
+| power | tt | sweep 99.21 pJ, idle 0.035 uA | energy changes |
+| access | ss | read of a 1 4.90 ns, of a 0 4.83 ns, SAE in a refresh 3.56 ns, WBL back 8.72 ns after a write and 11.49 ns after a refresh | energy changes |
+| read_swing | ss, sf | 180.7 mV, 171.1 mV | energy changes |
+| margin | fs, ff | 143.9 mV, 175.0 mV | energy changes |
+
+With all four merged, the whole-macro bench at sf (`signoff sim signoff/rasp_keeper.toml macro
+--corner sf`) lost a bit at `set xtrtol=4`, because the command flops flipped in the simulator
+(doc/notes/command-flop-flips.md, which gives the seven runs behind the fix). At `set xtrtol=2`
+it read 0 bit errors with a sense margin of 173.7 mV and code 14 in 44.6 minutes.
+
 ### Netlist of commit 22028f2
 
 These runs were made on the netlist that CI now runs: the RWL pull-downs end on a 4.3 kOhm read
