@@ -329,8 +329,8 @@ doc/notes/periphery-trim.md).
 | column reference hold | nfet_01v8 gate 2.0/1.0, about 16 fF | close to the RBL capacitance, and it follows no capacitor corner |
 | replica comparator pair | 1/0.3 nfet, 0.42/0.5 tail | fast enough at ss; on only while RWL_EN is high |
 | replica trip divider | res_high_po 0.35/30 and 0.35/10, 0.42/0.15 pfet switch | VDD - 150 mV by ratio, about 5 uA while RWL_EN is high |
-| replica second-stage load | 0.42/1 nfet | keeps the second stage's trip near the first's |
-| replica comparator mirror and second stage | pfet_01v8_lvt three 1/0.35 fingers a side, 6/0.35 | headroom at ss and sf (doc/notes/replica-comparator-headroom.md, doc/notes/replica-comparator-sf.md) |
+| replica second-stage load | 0.42/2 nfet | keeps the second stage's trip near the first's at half the current of 0.42/1 with a 6 um gain device |
+| replica comparator mirror and second stage | pfet_01v8_lvt three 1/0.35 fingers a side, 3/0.35 | headroom at ss and sf (doc/notes/replica-comparator-headroom.md, doc/notes/replica-comparator-sf.md) |
 
 In the schematic the wire loads are estimated capacitors: 10 fF on each RBL, WBL and the
 replica bitlines, 12 fF on each RWL and WWL, 20 fF on SAE and PRE_N, 16 fF on each WBL enable,
