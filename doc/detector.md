@@ -151,8 +151,8 @@ temperatures.
 The three codes at 27 C are one LSB apart, which meets detector_corner_separation_lsb (at least 1)
 with nothing to spare. Calibration ends 1831 ns after the start (91 cycles). The detector current is
 read at the decision of the last trial that held, and the off current is the average over the last
-400 ns of the 4 us run, after CAL_DONE has dropped DET_EN. rtl/refresh_table.sv maps codes 13 to 16
-to 485 cycles (9.7 us), so tt and ff calibrated at 105 C both read 9.7 us and the stretch ratio is 1. One
+400 ns of the 4 us run, after CAL_DONE has dropped DET_EN. rtl/refresh_table.sv maps codes 11 to 16
+to 1849 cycles (37.0 us), so tt and ff calibrated at 105 C both read 37.0 us and the stretch ratio is 1. One
 detector run took 120 to 140 s on the shared machine.
 
 The search reads one code above the study at ss (15 against 14 for ss, high resistors, 1.62 V) and
