@@ -70,8 +70,8 @@ The stretch ratio (interval of a typical die over a fast one, both calibrated at
 calibrated at 105 C, tt reads 15 and ff 16, and the table gives every code from 11 to 16 the sf
 die's 485 cycles, because the window of two codes around the sf span reaches them (doc/logic.md).
 
-The array with its replica column is 1048.6 um2 and one sense column 157.5 um2 (16 of them
-2520 um2), from signoff's layout figures. The detector is not drawn. Its devices take about 4,000 um2 at the
+The array with its replica column is 1090.6 um2 and one sense column 157.9 um2 (16 of them
+2526 um2), from signoff's layout figures. Both are drawn with the kit's device generators. The detector is not drawn. Its devices take about 4,000 um2 at the
 sizes that matching needs (495 transistors, doc/detector.md), so at four times its device area it
 would take about 16,000 um2, four times the array and its sense columns.
 

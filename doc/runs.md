@@ -150,11 +150,16 @@ signoff/pending.
 `make hold-disturbed` runs benches/hold_disturbed.sp through benches/margin.py at sf, 1.98 V,
 105 C (signoff/crossings.toml): row 5 is written with 0x5555, its column 1 holding a 0 through a
 write device 4.5 sigma weaker and column 0 a 1 through one 4.5 sigma leakier, then row 6 is
-written with 0xFFFF on each of 850 cycles (17.0 us, longer than the 485 cycles the table gives an
-sf die), and row 5 is read. One run was made on the netlist before the replica trip change (the
-replica tripping at VREF with 1.6 columns of load; array and columns extracted), on one core in
-about 1 hour 45 minutes: worst margin 90.7 mV (a 0), no wrong read. It has not been repeated on
-the present netlist.
+written with 0xFFFF on each of 1900 cycles (38.0 us, longer than the 1849 cycles the table gives
+an sf die), and row 5 is read.
+
+| Netlist | Cycles | Worst margin | Wrong reads | Time |
+|---|---|---|---|---|
+| commit deefb76 (read-source table; painted bitcell, MIM sense hold, a22o WBL drivers) | 1900 | 169.05 mV | 0 | 4 hours 9 minutes on one core |
+| before the replica trip change | 850 | 90.7 mV (a 0) | 0 | about 1 hour 45 minutes |
+
+Both ran with the array and columns extracted. It has not been repeated on the netlist with the
+generator bitcell, the nfet sense hold and the o22ai WBL drivers.
 
 ## Earlier design runs
 
