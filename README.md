@@ -37,7 +37,7 @@ block, with a kit buffer on each digital pin) and the synthesisable calibration 
 
 ## Results
 
-Every figure below was measured by `signoff run` in one CI run on a clean clone of commit ec0d097. The array with
+Every figure below was measured by `signoff run` in one CI run on a clean clone of commit 78caf66. The array with
 its replica column and the sixteen sense columns are drawn (doc/layout.md), and every bench that
 reads the memory simulates them as extracted (capacitance only). The rest of the macro is schematic,
 with estimated wire loads and junction areas. Each figure names the bench and corner that made it.
@@ -45,30 +45,30 @@ Rows not met, and parts not built yet, are listed in `signoff/pending`.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| Bit errors, checkerboard and inverse, calibrated refresh | 0 at every corner | 0 at tt, ss, ff, sf and fs (codes 16, 17, 16, 14, 18; intervals 485 to 589 cycles) | macro, every corner, extracted |
-| Bit errors, calibrated at -40 C, held and read at 105 C | 0 at ff | 0 (cold code 20, interval 14.28 us, sense margin 140.7 mV; hot code 16) | coldcal, ff, extracted |
-| Sense margin at the end of the calibrated interval | at least 50 mV at ff | 138.4 mV; 162.6 mV at tt, 142.3 mV at fs, 176.8 mV at ss, 168.6 mV at sf | macro, ff, extracted |
-| Read access, CLK pin to Q pin | at most 6 ns at ss | 5.11 ns | access, ss, extracted |
+| Bit errors, checkerboard and inverse, calibrated refresh | 0 at every corner | 0 at tt, ss, ff, sf and fs (codes 16, 17, 16, 14, 18; intervals 1849 to 1965 cycles) | macro, every corner, extracted |
+| Bit errors, calibrated at -40 C, held and read at 105 C | 0 at ff | 0 (cold code 20, interval 41.76 us, sense margin 153.4 mV; hot code 16) | coldcal, ff, extracted |
+| Sense margin at the end of the calibrated interval | at least 50 mV at ff | 153.4 mV; 171.2 mV at tt, 143.0 mV at fs, 177.6 mV at ss, 173.7 mV at sf | macro, ff, extracted |
+| Read access, CLK pin to Q pin | at most 6 ns at ss | 4.96 ns | access, ss, extracted |
 | Calibration, cycles after reset release | at most 100 | 91 at every corner | macro, extracted |
-| Refresh sweep energy | at most 100 pJ at tt | 108.0 pJ (not met) | power, tt (all 1s), extracted |
-| Idle current, detector disabled, CLK stopped | at most 0.25 uA at tt | 0.028 uA | power, tt, extracted |
+| Refresh sweep energy | at most 100 pJ at tt | 99.94 pJ | power, tt (all 1s), extracted |
+| Idle current, detector disabled, CLK stopped | at most 0.25 uA at tt | 0.035 uA | power, tt, extracted |
 | Detector code, ss / tt / ff at 27 C | 1 to 30, at least 1 LSB apart | 15 / 16 / 17 | detector, schematic |
 | Detector code spread over 40 mismatch samples | at most 1 LSB | 0 LSB, every sample reads 16 | detector, tt, 40 samples, schematic |
 | Bias start-up to 1% of I0 at code 16 | at most 240 ns | 79.7 to 207.6 ns | startup, every corner, schematic |
 | Loop one code below the flip, hold ratio | at least 0.9 | 0.99999 to 1 | loop, every corner, schematic |
 | Loop two codes above the flip, off ratio | at most 0.1 | 0.047 to 0.078 | loop, every corner, schematic |
-| Calibrated interval at 105 C, tt / ff (stretch, ratio 2) | none | 9.7 / 9.7 us, ratio 1 | detector, tt at 105 C and ff |
+| Calibrated interval at 105 C, tt / ff (stretch, ratio 2) | none | 37.0 / 37.0 us, ratio 1 | detector, tt at 105 C and ff |
 | Model retention against transistors | within 20% | not built | |
 | Calibration logic bench, reset test, flow | 0 failures, 0 unknowns, no violation or negative slack | not built | |
-| Worst margin after the longest interval (29 us), 4.5 sigma leaky 1 and high 0 (project row) | at least 90 mV at fs and ff | 162.5 mV at fs, 173.9 mV at ff | margin, extracted |
-| Worst fresh 0 margin through a refresh and a read, cold (project row) | at least 90 mV at ss and sf | 176.6 mV at ss, 167.8 mV at sf | read_swing, extracted |
-| Sense latch offset sigma, 40 samples (project row) | at most 10 mV at ff | 8.09 mV | sense_offset, ff, extracted column |
-| gc_array: DRC, LVS, far read ratio | 0, match, at least 2 | 0, match, 11.5 (sf) to 54.6 (fs) | signoff/gc_array.toml |
-| sense_column: DRC, LVS, SAE to Q at 50 mV | 0, match, at most 1.5 ns | 0, match, 0.54 to 1.03 ns | signoff/sense_column.toml |
+| Worst margin after the longest interval (52.1 us), 4.5 sigma leaky 1 and high 0 (project row) | at least 90 mV at fs and ff | 156.0 mV at fs, 173.0 mV at ff | margin, extracted |
+| Worst fresh 0 margin through a refresh and a read, cold (project row) | at least 90 mV at ss and sf | 177.3 mV at ss, 170.6 mV at sf | read_swing, extracted |
+| Sense latch offset sigma, 40 samples (project row) | at most 10 mV at ff | 7.89 mV | sense_offset, ff, extracted column |
+| gc_array: DRC, LVS, far read ratio | 0, match, at least 2 | 0, match, 11.2 (sf) to 56.6 (fs) | signoff/gc_array.toml |
+| sense_column: DRC, LVS, SAE to Q at 50 mV | 0, match, at most 1.5 ns | 0, match, 0.54 to 0.90 ns; no wrong read at 20 mV (stretch) | signoff/sense_column.toml |
 
 The stretch ratio (interval of a typical die over a fast one, both calibrated at 105 C) is 1:
 calibrated at 105 C, tt reads 15 and ff 16, and the table gives every code from 11 to 16 the sf
-die's 485 cycles, because the window of two codes around the sf span reaches them (doc/logic.md).
+die's 1849 cycles, because the window of two codes around the sf span reaches them (doc/logic.md).
 
 The array with its replica column is 1090.6 um2 and one sense column 157.9 um2 (16 of them
 2526 um2), from signoff's layout figures. Both are drawn with the kit's device generators. The detector is not drawn. Its devices take about 4,000 um2 at the
@@ -133,10 +133,10 @@ item that failed is listed in `signoff/pending`.
 
 `.ci/run` installs what the tests need (pytest and NumPy from PyPI, make and patch from Debian),
 checks that the machine image's tools are there (ngspice, Icarus, signoff, Magic) and calls
-`make test`. The last CI run took 39.7 minutes on 8 cores and 252 minutes of CPU. Each
-whole-macro corner took 29.5 to 37.5 minutes there, against the 20 minutes planned, and the CI
-run misses its 35 minutes, so a 2-core machine would not finish within CI's 120 minutes
-(doc/runs.md). Each run of a memory bench holds about 2.1 GB, so eight at once need about
+`make test`. The last CI run took 58.5 minutes on 8 cores and 350 minutes of CPU. Each
+whole-macro corner took 46 to 55 minutes there, against the 20 minutes planned, because the deck
+now runs at `set xtrtol=2` (doc/notes/command-flop-flips.md). The CI run misses its 35 minutes,
+so a 2-core machine would not finish within CI's 120 minutes (doc/runs.md). Each run of a memory bench holds about 2.1 GB, so eight at once need about
 17 GB of memory.
 
 ## Layout of the repository

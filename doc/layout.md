@@ -184,9 +184,9 @@ flips on each of the last four, and the row is the longest time from SAE to Q at
 Q right. The read access at ss is budgeted at 5 ns against the specification's 6 ns: input and
 timing 0.6, decode and RWL 1.2, bitline 2.2, latch 0.5 and output 0.5 ns. With every other part
 on its budget the latch may take 1.5 ns, which is the row's bound. Its own share of 0.5 ns is
-missed at every corner. With the RWL read source the whole read access at ss is 5.11 ns (access
-bench, CI run of commit ec0d097), over this 5 ns budget but within the 6 ns limit. With the
-present column the same bench gives 5.14 ns (array and columns extracted). A second pass at
+missed at every corner. With the RWL read source, the present column and the one-stage WBL drivers
+the whole read access at ss is 4.96 ns (access bench, CI run of commit 78caf66), within this
+5 ns budget. A second pass at
 20 mV is a stretch row.
 
 | Corner | SAE to Q at 50 mV (row, at most 1.5 ns) | Wrong reads at 20 mV (stretch, 0) | SAE to Q at 20 mV |

@@ -149,22 +149,21 @@ path. The array and the sense columns are extracted (build/layout/), the rest is
 
 | Event | ss, 1.62 V, -40 C |
 |---|---|
-| Q valid after a read of a 0 (VDD/2 at the Q pin) | 5.04 ns |
-| Q valid after a read of a 1 | 5.11 ns |
-| SAE in a refresh | 3.74 ns |
-| WWL back at VDD after a write | 8.23 ns |
-| WBL back to 0 V after a write (10% of VDD) | 8.79 ns |
-| WWL back at VDD after a refresh | 11.18 ns |
-| WBL back to 0 V after a refresh | 11.62 ns |
+| Q valid after a read of a 0 (VDD/2 at the Q pin) | 4.86 ns |
+| Q valid after a read of a 1 | 4.96 ns |
+| SAE in a refresh | 3.58 ns |
+| WWL back at VDD after a write | 8.27 ns |
+| WBL back to 0 V after a write (10% of VDD) | 8.72 ns |
+| WWL back at VDD after a refresh | 11.01 ns |
+| WBL back to 0 V after a refresh | 11.51 ns |
 
-These come from a design run on the netlist with the window timer (doc/notes/periphery-trim.md)
-and the RWL read source (doc/notes/read-source-resistor.md).
+These come from the CI run of commit 78caf66 (doc/runs.md).
 With the eight dlygate4sd3 the CI run of commit cfaf6f1 read 4.65, 4.40, 3.38, 4.35, 4.90, 7.03
 and 7.52 ns. The window is now longer at ss, which moves the end of every write and refresh
 there by 3.7 to 3.9 ns and lowers a written 0.
 
-In the same access run a fresh 1 swung 960 mV and a fresh 0 0.7 mV by SAE, which left
-the 0 195.9 mV of margin. Before the RWL read source (doc/notes/read-source-resistor.md) a
+In the same access run a fresh 1 swung 803 mV by SAE and a fresh 0 none, which left
+the 0 198.1 mV of margin. Before the RWL read source (doc/notes/read-source-resistor.md) a
 boosted 1 fell about 1 V/ns when cold and swung 1.2 V by SAE, and the 0 kept 136.3 mV in the CI
 run of commit cfaf6f1.
 

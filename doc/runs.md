@@ -231,33 +231,33 @@ three macro runs ran on the same netlist and machine, side by side with four to 
 
 ## CI run on a clean clone
 
-`HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone of commit ec0d097, on 8 cores, with
-nothing else running. It took 39.7 minutes and 251.6 minutes of CPU. signoff/rasp_keeper.toml
-ended in SIGNOFF OPEN, every failed item on the pending list, and gc_array and sense_column in
-SIGNOFF PASS. The array and the sense columns are extracted in every memory run below; times are
-from the run folders.
+`HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone of commit 78caf66, on 8 cores, with
+nothing else running. It took 58.5 minutes and 350 minutes of CPU. signoff/rasp_keeper.toml
+ended in SIGNOFF OPEN, every failed item on the pending list (the eight model, logic and flow
+rows), and gc_array and sense_column in SIGNOFF PASS. The array and the sense columns are
+extracted in every memory run below; times are from the run folders.
 
 | Bench | Corner | Figures | Time |
 |---|---|---|---|
-| macro | tt | 0 bit errors, sense margin 162.63 mV, 91 cycles, code 16, interval 485 cycles (9.7 us) | 31.8 min |
-| macro | ss | 0 bit errors, sense margin 176.75 mV, code 17, 534 cycles | 33.9 min |
-| macro | ff | 0 bit errors, sense margin 138.44 mV, code 16, 485 cycles | 30.0 min |
-| macro | sf | 0 bit errors, sense margin 168.63 mV, code 14, 485 cycles | 37.5 min |
-| macro | fs | 0 bit errors, sense margin 142.25 mV, code 18, 589 cycles | 29.5 min |
-| coldcal | ff | 0 bit errors, sense margin 140.69 mV, cold code 20, interval 14.28 us, hot code 16 | 30.3 min |
-| power | tt | sweep of all 1s 107.95 pJ (not met), idle 0.028 uA | 8.2 min |
-| access | ss | read access 5.11 ns, no read error, fresh 0 margin 195.9 mV | 3.7 min |
-| read_swing | ss, sf | worst 0 margin 176.6 mV; 167.8 mV | 2.8 min each |
-| margin | fs, ff | 162.5 mV (a 1); 173.9 mV | about 1 min each |
-| sense_offset | ff, 40 samples | sigma 8.09 mV | about 13 s a sample |
-| detector | ss, tt, ff at 27 C; tt at 105 C; ff; tt 40 samples | codes 15, 16, 17; 15; 16; every sample 16 | 20 to 35 s a run |
-| loop, startup | every corner | hold ratio 0.99999 to 1, off ratio 0.047 to 0.078; bias settles in 79.7 to 207.6 ns | about 1 min each |
-| fault replica_inputs_swapped | fs, ff | caught by read_margin_leaky_cell | 62 s |
-| gc_array | every corner | DRC 0, LVS match, far read ratio 11.5 (sf) to 54.6 (fs) | under 1 min |
-| sense_column | every corner | DRC 0, LVS match, SAE to Q 0.54 to 1.03 ns; 20 mV reads wrong 2 of 5 at ss and ff (stretch row) | under 1 min |
+| macro | tt | 0 bit errors, sense margin 171.20 mV, 91 cycles, code 16, interval 1849 cycles (36.98 us) | 49 min |
+| macro | ss | 0 bit errors, sense margin 177.59 mV, code 17, 1906 cycles | 51 min |
+| macro | ff | 0 bit errors, sense margin 153.35 mV, code 16, 1849 cycles | 49 min |
+| macro | sf | 0 bit errors, sense margin 173.72 mV, code 14, 1849 cycles | 55 min |
+| macro | fs | 0 bit errors, sense margin 143.04 mV, code 18, 1965 cycles | 46 min |
+| coldcal | ff | 0 bit errors, sense margin 153.38 mV, cold code 20, interval 41.76 us, hot code 16 | 48 min |
+| power | tt | sweep of all 1s 99.94 pJ, idle 0.035 uA | 11 min |
+| access | ss | read access 4.96 ns (a 1; a 0 4.86 ns), fresh 0 margin 198.1 mV, SAE in a refresh 3.58 ns, WBL back 8.72 ns after a write and 11.51 ns after a refresh | 4 min |
+| read_swing | ss, sf | worst 0 margin 177.3 mV; 170.6 mV | 3 min each |
+| margin | fs, ff | 156.0 mV; 173.0 mV | about 1 min each |
+| sense_offset | ff, 40 samples | sigma 7.89 mV | |
+| detector | ss, tt, ff at 27 C; tt at 105 C; ff; tt 40 samples | codes 15, 16, 17; 15; 16; every sample 16 | under 1 min a run |
+| loop, startup | every corner | hold ratio 0.99999 to 1, off ratio 0.047 to 0.078; bias settles in 79.7 to 207.6 ns | |
+| fault replica_inputs_swapped | fs, ff | caught by read_margin_leaky_cell | 90 s |
+| gc_array | every corner | DRC 0, LVS match, far read ratio 11.2 (sf) to 56.6 (fs), 1090.6 um2 | under 1 min |
+| sense_column | every corner | DRC 0, LVS match, SAE to Q 0.54 to 0.90 ns, no wrong read at 20 mV at tt (stretch row), 157.93 um2 | under 1 min |
 
-The whole-macro corners take 29.5 to 37.5 minutes against 20, and the CI run 39.7 minutes against
-35. The CPU time of the run, about 250 minutes, is over the 200 we aimed at. The six whole-macro
-runs take about 193 of it, and the 43 detector runs about 18 (100 before the detector bench got
-its largest step). Each memory run holds about 2.1 GB. In the previous CI run (commit cfaf6f1)
-the macro corners took 42 to 53 minutes and the run 58 minutes.
+The whole-macro corners take 46 to 55 minutes against 20, and the CI run 58.5 minutes against 35,
+because the deck moved from `set xtrtol=4` to 2 (doc/notes/command-flop-flips.md). The six
+whole-macro runs take about 298 of the 350 CPU minutes. In the previous CI run (commit ec0d097,
+xtrtol 4, before the changes listed under Netlist of commit 78caf66) the macro corners took 29.5
+to 37.5 minutes and the run 39.7 minutes.
