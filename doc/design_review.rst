@@ -197,8 +197,10 @@ records (L1 to L10), and the revised plan was read once more (V1 to V5).
      - ``set xtrtol=4`` in the whole-macro deck, with the latch nodes given wire capacitance,
        checked against a trtol = 1 run; the periphery trimmed to 1,761 transistors in mem_core;
        the detector bench given a largest step of 0.9 ns. Bypass and the trapezoidal rule moved
-       single column margins too far and were rejected. The bench still takes over 30 minutes a
-       corner, most of it in device evaluation (``doc/notes/macro-run-profile.md``), and stands in
+       single column margins too far and were rejected. At xtrtol 3 and 4 the command flops then
+       flipped in the simulator, so the deck runs at ``set xtrtol=2``
+       (``doc/notes/command-flop-flips.md``) and the bench takes 46 to 55 minutes a corner, most
+       of it in device evaluation (``doc/notes/macro-run-profile.md``). It stands in
        ``signoff/pending``.
      - ``doc/runs.md``: the two tt runs side by side, and each bench's time in the CI run
    * - L10
@@ -226,7 +228,7 @@ records (L1 to L10), and the revised plan was read once more (V1 to V5).
      - LSB near 0.7 corner step, total sigma at most 0.2 LSB, area apportioned by sensitivity.
      - detector bench, 40 samples; ``doc/detector.md``
    * - V4
-     - Six whole-macro runs at 30 minutes do not fit CI on 2 cores.
+     - Six whole-macro runs at 30 minutes (now about 50) do not fit CI on 2 cores.
      - serious
      - The whole-macro bench near 20 minutes a corner (not reached, see L9); crossings are make
        targets (``make crossings``, ``signoff/crossings.toml``); the replica fault aims at the
