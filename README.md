@@ -71,8 +71,8 @@ calibrated at 105 C, tt reads 15 and ff 16, and the table gives every code from 
 die's 1849 cycles, because the window of two codes around the sf span reaches them (doc/logic.md).
 
 The array with its replica column is 1090.6 um2 and one sense column 157.9 um2 (16 of them
-2526 um2), from signoff's layout figures. Both are drawn with the kit's device generators. The detector is not drawn. Its devices take about 4,000 um2 at the
-sizes that matching needs (495 transistors, doc/detector.md), so at four times its device area it
+2526 um2), from signoff's layout figures. Both are drawn with the kit's device generators. The
+detector is not drawn. Its devices take about 4,000 um2 at the sizes that matching needs (495 transistors, doc/detector.md), so at four times its device area it
 would take about 16,000 um2, four times the array and its sense columns.
 
 ## How it works
@@ -136,8 +136,8 @@ checks that the machine image's tools are there (ngspice, Icarus, signoff, Magic
 `make test`. The last CI run took 58.5 minutes on 8 cores and 350 minutes of CPU. Each
 whole-macro corner took 46 to 55 minutes there, against the 20 minutes planned, because the deck
 now runs at `set xtrtol=2` (doc/notes/command-flop-flips.md). The CI run misses its 35 minutes,
-so a 2-core machine would not finish within CI's 120 minutes (doc/runs.md). Each run of a memory bench holds about 2.1 GB, so eight at once need about
-17 GB of memory.
+so a 2-core machine would not finish within CI's 120 minutes (doc/runs.md). Each run of a
+memory bench holds about 2.1 GB, so eight at once need about 17 GB of memory.
 
 ## Layout of the repository
 

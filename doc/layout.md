@@ -186,8 +186,7 @@ timing 0.6, decode and RWL 1.2, bitline 2.2, latch 0.5 and output 0.5 ns. With e
 on its budget the latch may take 1.5 ns, which is the row's bound. Its own share of 0.5 ns is
 missed at every corner. With the RWL read source, the present column and the one-stage WBL drivers
 the whole read access at ss is 4.96 ns (access bench, CI run of commit 78caf66), within this
-5 ns budget. A second pass at
-20 mV is a stretch row.
+5 ns budget. A second pass at 20 mV is a stretch row.
 
 | Corner | SAE to Q at 50 mV (row, at most 1.5 ns) | Wrong reads at 20 mV (stretch, 0) | SAE to Q at 20 mV |
 |---|---|---|---|

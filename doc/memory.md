@@ -271,7 +271,8 @@ a little, which the margin after 300 us above shows.
 From `signoff sim signoff/rasp_keeper.toml power --corner tt --samples 0 -j 1` (array and columns
 extracted, the rest schematic), one refresh sweep of all 1s takes 99.21 pJ against the
 specification's 100 pJ, and the idle current with the detector off and CLK stopped is 0.035 uA
-against 0.25 uA (design run on the netlist of doc/notes/refresh-energy-trim.md).
+against 0.25 uA (design run on the netlist of doc/notes/refresh-energy-trim.md). The CI run of
+commit 78caf66, which adds the sense column's nfet hold, read 99.94 pJ and 0.035 uA.
 
 A copy of the bench with a 0 V source in the supply of each part splits the sweep as below. Most
 of it is the charge of lines that every refresh must swing: the StrongARM's own nodes, sixteen

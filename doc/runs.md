@@ -235,7 +235,8 @@ three macro runs ran on the same netlist and machine, side by side with four to 
 nothing else running. It took 58.5 minutes and 350 minutes of CPU. signoff/rasp_keeper.toml
 ended in SIGNOFF OPEN, every failed item on the pending list (the eight model, logic and flow
 rows), and gc_array and sense_column in SIGNOFF PASS. The array and the sense columns are
-extracted in every memory run below; times are from the run folders.
+extracted in every memory run below; times are from the run folders, at the slowest corner
+or sample where a bench ran more than one.
 
 | Bench | Corner | Figures | Time |
 |---|---|---|---|
@@ -249,12 +250,12 @@ extracted in every memory run below; times are from the run folders.
 | access | ss | read access 4.96 ns (a 1; a 0 4.86 ns), fresh 0 margin 198.1 mV, SAE in a refresh 3.58 ns, WBL back 8.72 ns after a write and 11.51 ns after a refresh | 4 min |
 | read_swing | ss, sf | worst 0 margin 177.3 mV; 170.6 mV | 3 min each |
 | margin | fs, ff | 156.0 mV; 173.0 mV | about 1 min each |
-| sense_offset | ff, 40 samples | sigma 7.89 mV | |
-| detector | ss, tt, ff at 27 C; tt at 105 C; ff; tt 40 samples | codes 15, 16, 17; 15; 16; every sample 16 | under 1 min a run |
-| loop, startup | every corner | hold ratio 0.99999 to 1, off ratio 0.047 to 0.078; bias settles in 79.7 to 207.6 ns | |
+| sense_offset | ff, 40 samples | sigma 7.89 mV | 18 s at most a sample |
+| detector | ss, tt, ff at 27 C; tt at 105 C; ff; tt 40 samples | codes 15, 16, 17; 15; 16; every sample 16 | 53 s at most a run |
+| loop, startup | every corner | hold ratio 0.99999 to 1, off ratio 0.047 to 0.078; bias settles in 79.7 to 207.6 ns | loop 96 s at most (sf), startup 65 s (fs) |
 | fault replica_inputs_swapped | fs, ff | caught by read_margin_leaky_cell | 90 s |
 | gc_array | every corner | DRC 0, LVS match, far read ratio 11.2 (sf) to 56.6 (fs), 1090.6 um2 | under 1 min |
-| sense_column | every corner | DRC 0, LVS match, SAE to Q 0.54 to 0.90 ns, no wrong read at 20 mV at tt (stretch row), 157.93 um2 | under 1 min |
+| sense_column | every corner | DRC 0, LVS match, SAE to Q 0.54 to 0.90 ns, no wrong read at 20 mV at any corner (stretch row), 157.93 um2 | under 1 min |
 
 The whole-macro corners take 46 to 55 minutes against 20, and the CI run 58.5 minutes against 35,
 because the deck moved from `set xtrtol=4` to 2 (doc/notes/command-flop-flips.md). The six
