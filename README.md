@@ -72,8 +72,9 @@ die's 1849 cycles, because the window of two codes around the sf span reaches th
 
 The array with its replica column is 1090.6 um2 and one sense column 157.9 um2 (16 of them
 2526 um2), from signoff's layout figures. Both are drawn with the kit's device generators. The
-detector is not drawn. Its devices take about 4,000 um2 at the sizes that matching needs (495 transistors, doc/detector.md), so at four times its device area it
-would take about 16,000 um2, four times the array and its sense columns.
+detector is not drawn. Its devices take about 4,000 um2 at the sizes that matching needs (495
+transistors, doc/detector.md), so at four times its device area it would take about 16,000 um2,
+four times the array and its sense columns.
 
 ## How it works
 
