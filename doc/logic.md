@@ -81,6 +81,41 @@ The generator checks its inputs and writes nothing when a file is missing, lacks
 cell that is not a number, a code outside 0 to 31 or a repeated die and condition, has no mismatch
 samples, or names a process without both a stored-1 and a stored-0 row at 105 C.
 
+## Logic testbench and reset test
+
+benches/logic_tb.sv runs cal_ctrl in Icarus around the detector's real-number model
+(model/detector_model.sv) and the real refresh table. The model follows the loop's own equation:
+after the kick is released the loop node holds while I0 = code x I_LSB is below the flip current,
+and above it falls at dV/dt = -(I0 - I_flip) / C_node, with HOLD low once it has fallen by the
+decision swing. With the plan's 0.5 pF, 0.1 V and 1 uA an LSB, a code less than 0.208 LSB above
+the flip still holds at the 240 ns sample, so the search may read one code above the flip, as the
+transistors do. The flip point is a parameter, or comes from a fit of the detector study per die
+(model/detector_flip.sv, written by tools/make_detector_model.py, within 0.12 LSB of the study).
+
+The bench has 265 instances with flip points from 0 to 40 LSB: every code from 0 to 32 with
+fractions 0, 0.1, 0.25, 0.5, 0.75, 0.78, 0.8 and 0.9, and 40. Each calibrates from power-up and
+again after CAL_DONE, with a calibration cut by a reset in its second trial between the two. The
+fractions 0.78 and 0.8 put the model's HOLD crossing 13 ns before and 10 ns after the sample, so a
+sample one cycle early or late is caught. For every calibration the bench checks that
+
+- det_code is the highest code whose trial held in the model, and the code the model's equation gives,
+- det_code is within one code of the flip,
+- CAL_DONE comes within 100 cycles of reset release, after five trials with 2-cycle kicks,
+- INTERVAL equals the entry of a second refresh_table instance for det_code,
+- after CAL_DONE, DET_EN and KICK stay low, the detector is off and every output stays put.
+
+benches/logic_reset_tb.sv checks each of the 29 output bits on its own for X or Z (one $isunknown
+a bit, doc/notes/icarus_isunknown_concat.md) with reset asserted before any clock, in a trial's
+settle time, under a kick and after CAL_DONE, and then on every clock edge. benches/logic.py
+compiles and runs both and prints their counts. It prints nothing and fails if a run does not reach
+its last line or prints a count twice.
+
+| Figure | Result | Run |
+|---|---|---|
+| logic.failures | 0 over 530 calibrations, each in 91 cycles; 124 read one code above the flip | `signoff sim signoff/rasp_keeper.toml logic --corner tt`, RTL and model |
+| logic.reset_unknowns | 0 over 543 checks | the same run |
+| logic.failures with tests/faults/cal_ctrl_keeps_lowest.patch applied to a copy | 706 | benches/logic.py on the patched copy |
+
 ## Co-simulation harness
 
 In the transistor testbenches cal_ctrl runs in Icarus inside ngspice through the d_cosim code
