@@ -7,7 +7,8 @@ COSIM := build/cosim
 # TABLE=$(COSIM)/refresh_table_test.sv, made from the generator's own test cases.
 TABLE ?= rtl/refresh_table.sv
 RTL := $(filter-out rtl/refresh_table.sv,$(wildcard rtl/*.sv)) $(TABLE)
-COSIM_TOPS := $(patsubst benches/%.sv,$(COSIM)/%.vvp,$(wildcard benches/*_tb.sv))
+# the logic benches run in Icarus alone (benches/logic.py) and need no d_cosim build
+COSIM_TOPS := $(patsubst benches/%.sv,$(COSIM)/%.vvp,$(filter-out benches/logic_tb.sv benches/logic_reset_tb.sv,$(wildcard benches/*_tb.sv)))
 
 .PHONY: all cosim layout table test pytest signoff sim netlists crossings coldcal-crossings hold-disturbed
 
@@ -82,3 +83,39 @@ $(CROSSINGS)/%.txt: cosim layout | $(CROSSINGS)
 
 $(CROSSINGS):
 	mkdir -p $@
+
+# cal_ctrl through the stock OpenROAD flow into build/flow/, with its routing violations and its
+# slack at the slow and fast corners, on 2 cores
+.PHONY: flow
+flow:
+	$(PYTHON) flow/run.py
+
+# Retention distributions of the real-number model at 105 C: the block runs of benches/model.py at
+# every process and both supply ends, then 256 cells with mismatch on each parameter set, on 2 cores
+RETENTION := build/retention_model
+
+.PHONY: retention
+retention: layout
+	signoff sim signoff/rasp_keeper.toml model_parameters --corner tt,ss,ff,sf,fs --at vdd=1.62,1.98 --at temp=105 \
+		--samples 0 -j 2 --out $(RETENTION)/signoff
+	$(PYTHON) tools/retention_model.py $(RETENTION)/signoff --expect 10 --jobs 2 --workdir $(RETENTION)/model \
+		--output doc/retention_model.csv
+
+# The whole-macro model (cal_ctrl, the detector model, the array model) at one corner of a finished
+# `make retention`, for example `make model-macro MODEL_PROCESS=sf MODEL_VDD=1.62`. STRETCH holds
+# each pattern for that many calibrated intervals.
+MODEL_PROCESS ?= tt
+MODEL_VDD ?= 1.98
+STRETCH ?= 1
+MODEL_SOURCES := model/model_parameters.sv model/detector_flip.sv model/detector_model.sv model/gc_cell_model.sv \
+	model/sense_model.sv model/array_model.sv model/rasp_keeper_model.sv rtl/cal_ctrl.sv $(TABLE)
+MODEL_PARAMETERS := $(RETENTION)/signoff/spec/model_parameters/$(MODEL_PROCESS)_temp_105.0_vdd_$(MODEL_VDD)/model_params.txt
+
+.PHONY: model-macro
+model-macro:
+	@test -f $(MODEL_PARAMETERS) || { echo "no $(MODEL_PARAMETERS): run make retention first" >&2; exit 1; }
+	mkdir -p build/model_macro
+	$(IVERILOG) -g2012 -Wall -s model_macro_tb -o build/model_macro/$(MODEL_PROCESS)_$(MODEL_VDD).vvp \
+		-P'model_macro_tb.PROCESS="$(MODEL_PROCESS)"' -Pmodel_macro_tb.VDD_V=$(MODEL_VDD) \
+		-Pmodel_macro_tb.STRETCH=$(STRETCH) benches/model_macro_tb.sv $(MODEL_SOURCES)
+	vvp -n build/model_macro/$(MODEL_PROCESS)_$(MODEL_VDD).vvp +model_parameters=$(abspath $(MODEL_PARAMETERS))

@@ -68,6 +68,8 @@ alter @LEAKY_DEVICE[delvto] = leaky
 alter @WEAK_DEVICE[delvto] = weak
 
 tran 1n $&tstop 0 100n
+* the read of the leaky 1 and the high 0, for the datasheet's plot
+wrdata margin_read.txt v(clk) v(xmem.sae) v(xmem.xsense0.vref_column) v(xmem.rbl0) v(xmem.rbl1)
 let missing = 0
 let supply = 0
 meas tran supply find v(clk) at=15n
