@@ -7,8 +7,9 @@ COSIM := build/cosim
 # TABLE=$(COSIM)/refresh_table_test.sv, made from the generator's own test cases.
 TABLE ?= rtl/refresh_table.sv
 RTL := $(filter-out rtl/refresh_table.sv,$(wildcard rtl/*.sv)) $(TABLE)
-# the logic benches run in Icarus alone (benches/logic.py) and need no d_cosim build
-COSIM_TOPS := $(patsubst benches/%.sv,$(COSIM)/%.vvp,$(filter-out benches/logic_tb.sv benches/logic_reset_tb.sv,$(wildcard benches/*_tb.sv)))
+# the logic and model benches run in Icarus alone and need no d_cosim build
+ICARUS_ONLY := benches/logic_tb.sv benches/logic_reset_tb.sv benches/model_macro_tb.sv
+COSIM_TOPS := $(patsubst benches/%.sv,$(COSIM)/%.vvp,$(filter-out $(ICARUS_ONLY),$(wildcard benches/*_tb.sv)))
 
 .PHONY: all cosim layout table test pytest signoff sim netlists crossings coldcal-crossings hold-disturbed
 
