@@ -103,10 +103,12 @@ retention: layout
 		--output doc/retention_model.csv
 
 # The whole-macro model (cal_ctrl, the detector model, the array model) at one corner of a finished
-# `make retention`, for example `make model-macro MODEL_PROCESS=sf MODEL_VDD=1.62`. STRETCH holds
-# each pattern for that many calibrated intervals.
+# `make retention`, for example `make model-macro MODEL_PROCESS=sf MODEL_VDD=1.62`. The detector
+# calibrates at CAL_TEMP and the array holds at 105 C. STRETCH holds each pattern for that many
+# calibrated intervals.
 MODEL_PROCESS ?= tt
 MODEL_VDD ?= 1.98
+CAL_TEMP ?= 105.0
 STRETCH ?= 1
 MODEL_SOURCES := model/model_parameters.sv model/detector_flip.sv model/detector_model.sv model/gc_cell_model.sv \
 	model/sense_model.sv model/array_model.sv model/rasp_keeper_model.sv rtl/cal_ctrl.sv $(TABLE)
@@ -117,6 +119,6 @@ model-macro:
 	@test -f $(MODEL_PARAMETERS) || { echo "no $(MODEL_PARAMETERS): run make retention first" >&2; exit 1; }
 	mkdir -p build/model_macro
 	$(IVERILOG) -g2012 -Wall -s model_macro_tb -o build/model_macro/$(MODEL_PROCESS)_$(MODEL_VDD).vvp \
-		-P'model_macro_tb.PROCESS="$(MODEL_PROCESS)"' -Pmodel_macro_tb.VDD_V=$(MODEL_VDD) \
+		-P'model_macro_tb.PROCESS="$(MODEL_PROCESS)"' -Pmodel_macro_tb.VDD_V=$(MODEL_VDD) -Pmodel_macro_tb.TEMP_C=$(CAL_TEMP) \
 		-Pmodel_macro_tb.STRETCH=$(STRETCH) benches/model_macro_tb.sv $(MODEL_SOURCES)
 	vvp -n build/model_macro/$(MODEL_PROCESS)_$(MODEL_VDD).vvp +model_parameters=$(abspath $(MODEL_PARAMETERS))

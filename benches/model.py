@@ -244,12 +244,12 @@ def leak_run(runner, array, bias, vdd):
 READ_STEP = 0.03
 ZERO_PLAIN, ZERO_SHIFTED = (1, 5, 9, 13), ((3, 11), (7, 15))
 ONE_PLAIN, ONE_SHIFTED = (0, 4, 8, 12), ((2, 10), (6, 14))
+SHIFT_SPAN = 0.1
 
 
 def shifted_columns(index, shifted):
     """(harder, easier) columns of the index-th 0 row."""
     return shifted if index % 2 == 0 else shifted[::-1]
-SHIFT_SPAN = 0.1
 
 
 def read_rows(runner, name, rows, replica_level, shifts, array, vdd):
@@ -497,43 +497,13 @@ def transistor_schedule(model_us):
     return writes, reads
 
 
-def transistor_stimulus(writes, reads, vdd):
-    rows = range(len(writes))
-    clock = [(0.0, 0)]
-    for edge in writes + reads:
-        clock += [(edge, 1), (edge + PERIOD_NS / 2, 0)]
-    write_enable = [(0.0, 1), (reads[0] - 9, 0)]
-    read_enable = [(0.0, 0), (reads[0] - 9, 1)]
-    address = [[(0.0, 0)] for _ in range(4)]
-    even, odd = [(0.0, 0)], [(0.0, 0)]
-    for row, edge in zip(rows, writes):
-        for bit in range(4):
-            address[bit].append((edge - 9, row >> bit & 1))
-        even.append((edge - 9, retention.word(row) & 1))
-        odd.append((edge - 9, retention.word(row) >> 1 & 1))
-    for row, edge in zip(rows, reads):
-        for bit in range(4):
-            address[bit].append((edge - 9, row >> bit & 1))
-    lines = [
-        f"Vclk clk_src 0 {retention.pwl(clock, vdd)}",
-        f"Ven en_src 0 {vdd:g}",
-        f"Vwe we_src 0 {retention.pwl(write_enable, vdd)}",
-        f"Vre re_src 0 {retention.pwl(read_enable, vdd)}",
-        *(f"Vaddr{bit} addr{bit}_src 0 {retention.pwl(address[bit], vdd)}" for bit in range(4)),
-        f"Vd_even d_even_src 0 {retention.pwl(even, vdd)}",
-        f"Vd_odd d_odd_src 0 {retention.pwl(odd, vdd)}",
-        f".csparam tstop={(reads[-1] + PERIOD_NS) * 1e-9:.9g}",
-    ]
-    return "\n".join(lines) + "\n"
-
-
 def transistor_retention(runner, model_us, vdd):
     """Retention (us) of the earlier value on transistors, from reads bracketing model_us."""
     writes, reads = transistor_schedule(model_us)
     holds = [(read - write) / 1000.0 for write, read in zip(writes, reads)]
     folder = runner.folder / "transistors"
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "stimulus.inc").write_text(transistor_stimulus(writes, reads, vdd))
+    (folder / "stimulus.inc").write_text(retention.stimulus(vdd, writes, reads))
     folder, _ = runner.run("transistors", (ROOT / "benches/retention.sp").read_text(),
                            f".include {ROOT / 'circuits/mem_core.sp'}\n")
     words = [retention.word(row) for row in range(len(writes))]

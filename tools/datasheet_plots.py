@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 """Draws the datasheet's curves into doc/plots/ from the project's committed data and a few runs.
 
-    python3 tools/datasheet_plots.py [--read RUN_FOLDER] [--retention CELLS_CSV] [--out doc/plots]
+    python3 tools/datasheet_plots.py [--read RUN_FOLDER] [--retention MODEL_FOLDER] [--out doc/plots]
 
 The code and interval plots come from tools/detector_study.csv, tools/retention.csv and
 rtl/refresh_table.sv. --read names the folder of a margin bench run, which holds the deck's
-margin_read.txt, and --retention a per-cell CSV of the model's retention runs. A plot whose input
+margin_read.txt, and --retention the model folder of `make retention` (build/retention_model/model),
+whose PROCESS_VDD/model_mismatch_1.txt files hold one line a cell and pattern. A plot whose input
 is not given is left as it is.
 """
 
@@ -177,9 +178,50 @@ def plot_read(plt, out, folder):
     plt.close(figure)
 
 
+def cell_retention(path):
+    """Retention of each cell (us), the shorter of its two patterns, from a model run's report."""
+    if not path.is_file():
+        raise PlotError(f"{path}: no such file")
+    shortest = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        words = line.split()
+        if not words or words[0] != "cell":
+            continue
+        if len(words) < 6:
+            raise PlotError(f"{path}: line {number} has {len(words)} words")
+        try:
+            key, value = (int(words[1]), int(words[2])), float(words[4])
+        except ValueError:
+            raise PlotError(f"{path}: line {number} does not parse") from None
+        shortest[key] = min(value, shortest.get(key, math.inf))
+    if len(shortest) != 256:
+        raise PlotError(f"{path}: {len(shortest)} cells, not 256")
+    return sorted(shortest.values())
+
+
+def plot_retention(plt, out, folder):
+    folder = Path(folder)
+    figure, axes = plt.subplots(figsize=(6.4, 4.0))
+    for process in PROCESSES:
+        for vdd, style in (("1.62", "-"), ("1.98", "--")):
+            values = cell_retention(folder / f"{process}_{vdd}" / "model_mismatch_1.txt")
+            share = [(index + 0.5) / len(values) for index in range(len(values))]
+            axes.semilogx(values, share, style, color=COLOURS[process], label=f"{process}, {vdd} V")
+    axes.set_xlabel("retention at 105 C (us)")
+    axes.set_ylabel("share of the 256 cells")
+    axes.set_title("Model retention of 256 cells with mismatch, seed 1 (parameters from extracted blocks)",
+                   fontsize=9)
+    axes.grid(True, alpha=0.3, which="both")
+    axes.legend(fontsize=7, ncol=2, loc="upper left")
+    figure.tight_layout()
+    save(figure, out / "retention_distribution.png", "make retention, model_mismatch_1.txt")
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--read", help="folder of a margin bench run holding margin_read.txt")
+    parser.add_argument("--retention", help="model folder of make retention (build/retention_model/model)")
     parser.add_argument("--out", default=str(ROOT / "doc" / "plots"))
     args = parser.parse_args(argv)
     out = Path(args.out)
@@ -188,6 +230,8 @@ def main(argv=None):
     plot_intervals(plt, out)
     if args.read:
         plot_read(plt, out, args.read)
+    if args.retention:
+        plot_retention(plt, out, args.retention)
     return 0
 
 

@@ -87,9 +87,13 @@ def pwl(points, vdd):
     return "pwl(" + " ".join(parts) + ")"
 
 
-def stimulus(vdd):
-    """stimulus.inc: clock pulses at every edge, commands set 9 ns ahead of their edge."""
-    writes, reads = edges_ns()
+def stimulus(vdd, writes=None, reads=None):
+    """stimulus.inc: clock pulses at every edge, commands set 9 ns ahead of their edge.
+
+    Row k is written at writes[k] and read at reads[k], by default the edges of edges_ns().
+    """
+    if writes is None or reads is None:
+        writes, reads = edges_ns()
     clock = [(0.0, 0)]
     for edge in writes + reads:
         clock += [(edge, 1), (edge + PERIOD_NS / 2, 0)]

@@ -10,7 +10,8 @@ bit errors from -40 to 105 C.
 
 The macro is delivered as two views: the transistor netlist `circuits/rasp_keeper.sp` (every analog
 block, with a kit buffer on each digital pin) and the synthesisable calibration logic
-`rtl/cal_ctrl.sv` with its table `rtl/refresh_table.sv`.
+`rtl/cal_ctrl.sv` with its table `rtl/refresh_table.sv`. A real-number SystemVerilog model of the
+macro is in model/. The datasheet is doc/datasheet.md.
 
 ```
   CLK RST_N                          CLK ADDR WE RE REF D[15:0]
@@ -37,7 +38,7 @@ block, with a kit buffer on each digital pin) and the synthesisable calibration 
 
 ## Results
 
-Every figure below was measured by `signoff run` in one CI run on a clean clone of commit 78caf66. The array with
+Every figure below was measured by `signoff run` in one CI run on a clean clone of commit b0441ed. The array with
 its replica column and the sixteen sense columns are drawn (doc/layout.md), and every bench that
 reads the memory simulates them as extracted (capacitance only). The rest of the macro is schematic,
 with estimated wire loads and junction areas. Each figure names the bench and corner that made it.
@@ -58,11 +59,13 @@ Rows not met, and parts not built yet, are listed in `signoff/pending`.
 | Loop one code below the flip, hold ratio | at least 0.9 | 0.99999 to 1 | loop, every corner, schematic |
 | Loop two codes above the flip, off ratio | at most 0.1 | 0.047 to 0.078 | loop, every corner, schematic |
 | Calibrated interval at 105 C, tt / ff (stretch, ratio 2) | none | 37.0 / 37.0 us, ratio 1 | detector, tt at 105 C and ff |
-| Model retention against transistors | within 20% | not built | |
-| Calibration logic bench, reset test, flow | 0 failures, 0 unknowns, no violation or negative slack | not built | |
+| Model retention against transistors | within 20% | 0.24% (model 274.0 us, transistors 274.7 us, a 0 in both) | model, tt at 105 C, model against extracted array and columns |
+| Calibration logic bench, reset test | 0 failures, 0 unknowns | 0 failures (265 flip points, 530 calibrations, 91 cycles each), 0 unknowns | logic, RTL and detector model in Icarus |
+| Calibration logic through the stock OpenROAD flow | no violation, no negative slack at slow and fast with a 5% derate | 0 violations; setup 12.93 / 14.90 ns, hold 0.363 / 0.117 ns (slow / fast) | flow, routed cal_ctrl with extracted parasitics |
 | Worst margin after the longest interval (52.1 us), 4.5 sigma leaky 1 and high 0 (project row) | at least 90 mV at fs and ff | 156.0 mV at fs, 173.0 mV at ff | margin, extracted |
 | Worst fresh 0 margin through a refresh and a read, cold (project row) | at least 90 mV at ss and sf | 177.3 mV at ss, 170.6 mV at sf | read_swing, extracted |
 | Sense latch offset sigma, 40 samples (project row) | at most 10 mV at ff | 7.89 mV | sense_offset, ff, extracted column |
+| Worst of 256 model cells over the longest interval the table gives the process (project row) | at least 1 at tt, 105 C | 5.89 (238.6 us over 40.5 us) | model, tt at 105 C, parameters from the extracted array and columns |
 | gc_array: DRC, LVS, far read ratio | 0, match, at least 2 | 0, match, 11.2 (sf) to 56.6 (fs) | signoff/gc_array.toml |
 | sense_column: DRC, LVS, SAE to Q at 50 mV | 0, match, at most 1.5 ns | 0, match, 0.54 to 0.90 ns; no wrong read at 20 mV (stretch) | signoff/sense_column.toml |
 
@@ -72,9 +75,9 @@ die's 1849 cycles, because the window of two codes around the sf span reaches th
 
 The array with its replica column is 1090.6 um2 and one sense column 157.9 um2 (16 of them
 2526 um2), from signoff's layout figures. Both are drawn with the kit's device generators. The
-detector is not drawn. Its devices take about 4,000 um2 at the sizes that matching needs (495
-transistors, doc/detector.md), so at four times its device area it would take about 16,000 um2,
-four times the array and its sense columns.
+rest is not drawn. Estimated from its netlists (`python3 tools/area_estimate.py`, doc/datasheet.md),
+the detector would take 9,100 to 24,200 um2, the analog top 14,700 to 31,000 um2, and with the
+routed calibration logic (4,723 um2 of core) the whole macro 19,400 to 35,700 um2.
 
 ## How it works
 
@@ -91,7 +94,7 @@ pulls the addressed RWL down toward a shared read source, a node with a 4.3 kOhm
 which the read current of the row's 1s holds up, so a boosted 1 swings less and a 0 beside it
 loses most of its gate drive. Each row has its own replica cell, written to 1 with every write and
 refresh of that row, so it ages with the word it times. A comparator fires the sense latches when
-the replica bitline, loaded like a data column, falls a quarter of the way from VDD to VREF, and
+the replica bitline, loaded like a data column, falls to VDD - 150 mV (a quarter of the way from VREF back to VDD), and
 the falling CLK edge fires them at the latest. Writes and the write-back of a refresh are self-timed
 from the rising clock edge, so WWL and WBL are released whatever CLK does next.
 
@@ -108,7 +111,8 @@ from the rising clock edge, so WWL and WBL are released whatever CLK does next.
 | DET_CODE[4:0] | output | raw detector code, for test |
 | INTERVAL[15:0] | output | refresh interval in CLK cycles, saturating |
 
-The design of each part is in doc/: detector.md (the loop, its study and its mismatch), memory.md
+The datasheet is doc/datasheet.md. The design of each part is in doc/: detector.md (the loop, its
+study and its mismatch), model.md (the real-number model, its parameters and its distributions), memory.md
 (array, sense, write, timing, read window and retention), layout.md (the drawn array and sense
 column), bitcell_read.md, logic.md (cal_ctrl, the table and the co-simulation harness),
 design_review.rst and runs.md. Design failures met on the way, each with
@@ -126,6 +130,10 @@ item that failed is listed in `signoff/pending`.
 |---|---|
 | `make layout` | draws the array and the sense column with Magic into build/layout/ |
 | `make sim` | runs the whole macro at typical (calibration, checkerboard and inverse with the calibrated refresh) and prints its figures |
+| `make flow` | cal_ctrl and its table through the stock OpenROAD flow into build/flow/, with its violations and its slack at slow and fast (about 1.5 minutes on 2 cores) |
+| `make model-macro MODEL_PROCESS=fs MODEL_VDD=1.62 CAL_TEMP=-40.0` | the macro model (calibration, checkerboard and inverse held for the calibrated interval at 105 C) on the parameters of `make retention` |
+| `python3 tools/datasheet_plots.py --read DIR --retention build/retention_model/model` | the datasheet's plots in doc/plots/, from the committed data, a margin bench run folder and `make retention` |
+| `make retention` | the model bench's block runs at every process and both supply ends, 105 C, then 256 model cells with mismatch on each, into doc/retention_model.csv (about 27 minutes on 2 cores) |
 | `make test` | the CI test: builds the logic and the layouts, runs the pytest tests, then `signoff run` on signoff/rasp_keeper.toml, signoff/gc_array.toml and signoff/sense_column.toml |
 | `python3 tools/retention.py --jobs 3` | the retention study behind tools/retention.csv (about 40 minutes on 3 cores) |
 | `make table` | rtl/refresh_table.sv from the detector study, the retention study and tools/search_error.csv |
@@ -133,11 +141,14 @@ item that failed is listed in `signoff/pending`.
 | `make coldcal-crossings`, `make hold-disturbed` | coldcal at ff with 1.62 V and at fs; a word held at sf, 105 C while another is written with 1s every cycle (hours) |
 
 `.ci/run` installs what the tests need (pytest and NumPy from PyPI, make and patch from Debian),
-checks that the machine image's tools are there (ngspice, Icarus, signoff, Magic) and calls
-`make test`. The last CI run took 58.5 minutes on 8 cores and 350 minutes of CPU. Each
-whole-macro corner took 46 to 55 minutes there, against the 20 minutes planned, because the deck
-now runs at `set xtrtol=2` (doc/notes/command-flop-flips.md). The CI run misses its 35 minutes,
-so a 2-core machine would not finish within CI's 120 minutes (doc/runs.md). Each run of a
+checks that the machine image's tools are there (ngspice, Icarus, signoff, Magic, OpenROAD, Yosys,
+OpenSTA, the kit and OpenROAD-flow-scripts) and calls
+`make test`. The last CI run (commit b0441ed, on a clean clone with nothing beside it) took 52.6
+minutes on 8 cores and about 265 minutes of CPU, and ended in SIGNOFF PASS for all three
+configurations. Each whole-macro corner took 37 to 43 minutes there, against the 20 minutes
+planned, because the deck runs at `set xtrtol=2` (doc/notes/command-flop-flips.md). The CI run
+misses its 35 minutes and 200 CPU minutes, so a 2-core machine would not finish within CI's 120
+minutes (doc/runs.md). Each run of a
 memory bench holds about 2.1 GB, so eight at once need about 17 GB of memory.
 
 ## Layout of the repository
@@ -146,6 +157,8 @@ memory bench holds about 2.1 GB, so eight at once need about 17 GB of memory.
 |---|---|
 | circuits/ | one SPICE subcircuit a block; `rasp_keeper.sp` is the analog top |
 | rtl/ | cal_ctrl and the generated refresh table |
+| model/ | the real-number model: cells, sense, array, the detector and the macro top |
+| flow/ | the OpenROAD flow's configuration, constraints and script for cal_ctrl |
 | benches/ | ngspice decks, the d_cosim host and harness, and the coldcal command bench |
 | tools/ | generators (array, top, table), the detector and retention studies, and the measurements |
 | tests/ | pytest tests of the tools, with their inputs in tests/cases/, and the planted faults in tests/faults/ |

@@ -261,6 +261,10 @@ leaves the highest 0 and the fast read nfet reads it best, so sf fails first. At
 lowest. The pulsed WBL shortens a 0's life by 1 to 5%. The table divides these by the 4.5 sigma
 safety factor (3.2), so its intervals run from 37.0 to 52.0 us (1849 to 2601 cycles).
 
+These figures are schematic. On the drawn array the transistors hold a 0 far longer: 274.7 us at
+tt, 1.8 V, 105 C in the model bench's transistor run (doc/model.md), against 151.1 and 175.9 us here
+at the two supply ends, so the table made from this study is conservative for the drawn array.
+
 The first table was made with RWL pulled to 0 V, before the read source. A 0 then lived only 31 to
 100 us, because the selected RWL at 0 V gave a high 0 its full gate drive, and the intervals ran
 from 9.7 to 29.0 us. With the read source the 0 lives 2 to 4 times longer and the 1 is throttled

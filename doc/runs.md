@@ -6,6 +6,24 @@ every row at its corners; its figures are in the README and at the end of this p
 
 ## Design runs
 
+### Model, logic and flow
+
+These were made on the netlist of commit 0123630 with the model, the logic benches and the flow
+added. Each is one run on this machine beside the others, array and columns extracted where the
+memory is simulated.
+
+| Run | Corner | Figures | Source | Time |
+|---|---|---|---|---|
+| `signoff sim signoff/rasp_keeper.toml margin --corner ff -j 1` with the deck's new wrdata line (the datasheet's read plot) | ff, 1.98 V, 105 C | worst 172.95 mV (a 0), first read 1 288.3 mV, second read 178.3 and 265.8 mV, no wrong read, unwritten row sensed at 10.36 ns | extracted | about 2 minutes |
+| `signoff sim signoff/rasp_keeper.toml logic --corner tt` | none (Icarus) | failures 0, reset_unknowns 0 | RTL and detector model | 2.4 s |
+| the same on a copy with tests/faults/cal_ctrl_keeps_lowest.patch | none | failures 706 | RTL and detector model | |
+| `signoff sim signoff/rasp_keeper.toml flow --corner tt` | slow and fast of the flow | 0 violations, setup 12.9283 / 14.8986 ns, hold 0.3634 / 0.1171 ns (slow / fast) | routed cal_ctrl | 1 minute 14 s |
+| `signoff sim signoff/rasp_keeper.toml model --corner tt --at temp=105` | tt, 1.8 V, 105 C | model 274.01 us, transistors 274.67 us (a 0 in both), error 0.24%; worst of 256 cells 238.63 us, hold ratio 5.89 over 40.5 us | model against extracted array and columns | 6.6 minutes beside one other run, 9.0 minutes at a load of 9 |
+| the same after the transistor run took its stimulus from tools/retention.py (after the CI run of commit b0441ed) | tt, 1.8 V, 105 C | the same figures to the last digit: 274.01 us, 274.67 us, 0.24198%, hold ratio 5.8921 | model against extracted array and columns | 6.9 minutes |
+| the same on a copy with tests/faults/replica_trip_divider_swapped.patch | tt, 105 C | model 311.2 us, transistors 309.4 us (0.59%); worst cell 36.8 us, hold ratio 0.909, so model_hold_ratio fails | the same | |
+| `make -o layout retention` | every process, 1.62 and 1.98 V, 105 C | doc/retention_model.csv (doc/model.md) | model, parameters from extracted blocks | 27.2 minutes on 2 cores |
+| `make model-macro MODEL_PROCESS=P MODEL_VDD=V` at the five processes and both supplies, and at fs, 1.62 V with CAL_TEMP=-40.0 | 105 C | 0 bit errors and 91 cycles in every run; codes 13 to 18 calibrated at 105 C, 23 at fs calibrated cold (doc/model.md) | model | about 18 s each |
+
 ### Netlist of commit 78caf66
 
 This netlist adds four changes to the one below: the table from the read-source retention study
@@ -231,34 +249,36 @@ three macro runs ran on the same netlist and machine, side by side with four to 
 
 ## CI run on a clean clone
 
-`HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone of commit 78caf66, on 8 cores, with
-nothing else running. It took 58.5 minutes and 350 minutes of CPU. signoff/rasp_keeper.toml
-ended in SIGNOFF OPEN, every failed item on the pending list (the eight model, logic and flow
-rows), and gc_array and sense_column in SIGNOFF PASS. The array and the sense columns are
-extracted in every memory run below; times are from the run folders, at the slowest corner
-or sample where a bench ran more than one.
+`HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone of commit b0441ed, on 8 cores, with one
+`make retention` of two processes running beside it for its first 20 minutes. It took 52.6 minutes
+and about 265 minutes of CPU (user time of the whole run). All three configurations ended in SIGNOFF
+PASS: signoff/rasp_keeper.toml with 28 of 28 rows, both goals and 3 of 3 faults, gc_array and
+sense_column with DRC, LVS, their rows and the layout fault. The array and the sense columns are
+extracted in every memory run below; times are from the run folders, at the slowest corner or
+sample where a bench ran more than one.
 
 | Bench | Corner | Figures | Time |
 |---|---|---|---|
-| macro | tt | 0 bit errors, sense margin 171.20 mV, 91 cycles, code 16, interval 1849 cycles (36.98 us) | 49 min |
-| macro | ss | 0 bit errors, sense margin 177.59 mV, code 17, 1906 cycles | 51 min |
-| macro | ff | 0 bit errors, sense margin 153.35 mV, code 16, 1849 cycles | 49 min |
-| macro | sf | 0 bit errors, sense margin 173.72 mV, code 14, 1849 cycles | 55 min |
-| macro | fs | 0 bit errors, sense margin 143.04 mV, code 18, 1965 cycles | 46 min |
-| coldcal | ff | 0 bit errors, sense margin 153.38 mV, cold code 20, interval 41.76 us, hot code 16 | 48 min |
+| macro | tt | 0 bit errors, sense margin 171.20 mV, 91 cycles, code 16, interval 1849 cycles (36.98 us) | 39 min |
+| macro | ss | 0 bit errors, sense margin 177.59 mV, code 17, 1906 cycles | 41 min |
+| macro | ff | 0 bit errors, sense margin 153.35 mV, code 16, 1849 cycles | 39 min |
+| macro | sf | 0 bit errors, sense margin 173.72 mV, code 14, 1849 cycles | 43 min |
+| macro | fs | 0 bit errors, sense margin 143.04 mV, code 18, 1965 cycles | 37 min |
+| coldcal | ff | 0 bit errors, sense margin 153.38 mV, cold code 20, interval 41.76 us, hot code 16 | 39 min |
 | power | tt | sweep of all 1s 99.94 pJ, idle 0.035 uA | 11 min |
-| access | ss | read access 4.96 ns (a 1; a 0 4.86 ns), fresh 0 margin 198.1 mV, SAE in a refresh 3.58 ns, WBL back 8.72 ns after a write and 11.51 ns after a refresh | 4 min |
+| model | tt, 105 C | model 274.0 us, transistors 274.7 us, error 0.24%; hold ratio 5.89 | 10 min |
+| access | ss | read access 4.96 ns | 4 min |
 | read_swing | ss, sf | worst 0 margin 177.3 mV; 170.6 mV | 3 min each |
 | margin | fs, ff | 156.0 mV; 173.0 mV | about 1 min each |
-| sense_offset | ff, 40 samples | sigma 7.89 mV | 18 s at most a sample |
-| detector | ss, tt, ff at 27 C; tt at 105 C; ff; tt 40 samples | codes 15, 16, 17; 15; 16; every sample 16 | 53 s at most a run |
-| loop, startup | every corner | hold ratio 0.99999 to 1, off ratio 0.047 to 0.078; bias settles in 79.7 to 207.6 ns | loop 96 s at most (sf), startup 65 s (fs) |
-| fault replica_inputs_swapped | fs, ff | caught by read_margin_leaky_cell | 90 s |
-| gc_array | every corner | DRC 0, LVS match, far read ratio 11.2 (sf) to 56.6 (fs), 1090.6 um2 | under 1 min |
-| sense_column | every corner | DRC 0, LVS match, SAE to Q 0.54 to 0.90 ns, no wrong read at 20 mV at any corner (stretch row), 157.93 um2 | under 1 min |
+| sense_offset | ff, 40 samples | sigma 7.89 mV | under 1 min a sample |
+| detector | ss, tt, ff at 27 C; tt at 105 C; ff; tt 40 samples | codes 15, 16, 17; 15; 16; every sample 16 | 40 s at most a run |
+| loop, startup | every corner | hold ratio 0.99999 to 1, off ratio 0.047 to 0.078; bias settles in 79.7 to 207.6 ns | under 1 min a run |
+| logic | none | failures 0, reset_unknowns 0 | seconds |
+| flow | slow and fast | 0 violations, setup 12.93 / 14.90 ns, hold 0.363 / 0.117 ns | about 1.5 min |
+| faults replica_inputs_swapped, cal_ctrl_keeps_lowest, replica_trip_divider_swapped | as their rows | each caught by its row | 449 s in all |
+| gc_array, sense_column | every corner | DRC 0, LVS match, far read ratio 11.2 to 56.6, SAE to Q 0.54 to 0.90 ns | under 1 min each |
 
-The whole-macro corners take 46 to 55 minutes against 20, and the CI run 58.5 minutes against 35,
-because the deck moved from `set xtrtol=4` to 2 (doc/notes/command-flop-flips.md). The six
-whole-macro runs take about 298 of the 350 CPU minutes. In the previous CI run (commit ec0d097,
-xtrtol 4, before the changes listed under Netlist of commit 78caf66) the macro corners took 29.5
-to 37.5 minutes and the run 39.7 minutes.
+Every figure of the earlier rows equals that of the CI run of commit 78caf66 (58.5 minutes, 350 CPU
+minutes, macro corners 46 to 55 minutes). The six whole-macro runs are still
+about 240 of the CPU minutes and set the run's length, so the CI run misses its 35 minutes and 200
+CPU minutes.
