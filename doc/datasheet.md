@@ -223,10 +223,12 @@ the table is conservative there.
 supply ends, 105 C (model, parameters from the extracted blocks, doc/retention_model.csv). The worst
 cell is a 0 everywhere except at fs, 1.62 V, where a 1 settles only 8 mV below VDD and the eight
 cells whose read device is 2.0 to 2.8 sigma hard lose their 1 below the 90 mV limit, the worst after
-43.4 us. The table gives an fs die calibrated cold (code 23) 46.8 us, so that cell would end that
-interval with less than 90 mV, although the macro model still reads every bit right there. The model
-is pessimistic for this cell (a transistor read kept 118 mV after 39.4 us where the model gives 93
-mV), but no transistor run has held it for 46.8 us, and the case stands open in signoff/pending.
+43.4 us. The table gives an fs die calibrated cold (code 23) 46.8 us, so in the model that cell
+ends the interval with less than 90 mV, although the macro model still reads every bit right. On
+transistors the same cell (a copy of the margin deck with that cell's two threshold shifts, held
+46.8 us at fs, 1.62 V, 105 C, array and columns extracted, a design run) read with 116.0 mV of
+margin, and 105.9 mV on a second read, so the model is pessimistic there. No CI row shifts a read
+device yet, so the case stands in signoff/pending.
 
 | Process | Worst cell at 1.62 V | Worst cell at 1.98 V | Median at 1.62 V |
 |---|---|---|---|
@@ -363,7 +365,8 @@ and the SR data latch.
 - The whole-macro bench took 37 to 43 minutes a corner in the CI run of commit b0441ed against the
   20 minutes planned, and the whole CI run 52.6 minutes and about 265 CPU minutes against 35 and 200.
 - At fs, 1.62 V, 105 C the model's worst cell of 256 ends the interval of an fs die calibrated cold
-  with less than the 90 mV limit, and no transistor run covers that cell for the whole interval.
+  with less than the 90 mV limit. A design run on transistors gives it 105.9 mV, but no CI row
+  shifts a read device.
 - The array model was compared with the transistors at tt, 105 C only, and it has no WBL disturb
   and no column-to-column variation of the read path.
 

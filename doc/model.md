@@ -156,8 +156,11 @@ model_hold_ratio would read about 0.93. At the codes that an fs die reads hot (1
 39.3 us) it holds. A transistor read of the worst such cell (write device 10.5 mV easier, read
 device 45.4 mV harder, in column 0 of the margin deck, held 39.4 us, `benches/margin.sp` with those
 shifts) kept 118 mV, where the model gives about 93 mV at 39.4 us, so the model is pessimistic
-there. No transistor run has held such a cell for 46.8 us, and the margin bench never shifts a read
-device, so the case stands open in signoff/pending.
+there. The same copy of the deck held for 46.8 us (fs, 1.62 V, 105 C, array and columns extracted,
+51 s) read that 1 with 116.0 mV of margin, and 105.9 mV on the second read back to back, so the
+cell clears the limit on transistors at the table's longest fs interval. The margin bench of the
+sign-off never shifts a read device, so no CI row covers this case yet, and it stands in
+signoff/pending.
 
 ## Macro model
 

@@ -21,6 +21,7 @@ memory is simulated.
 | `signoff sim signoff/rasp_keeper.toml model --corner tt --at temp=105` | tt, 1.8 V, 105 C | model 274.01 us, transistors 274.67 us (a 0 in both), error 0.24%; worst of 256 cells 238.63 us, hold ratio 5.89 over 40.5 us | model against extracted array and columns | 6.6 minutes beside one other run, 9.0 minutes at a load of 9 |
 | the same after the transistor run took its stimulus from tools/retention.py (after the CI run of commit b0441ed) | tt, 1.8 V, 105 C | the same figures to the last digit: 274.01 us, 274.67 us, 0.24198%, hold ratio 5.8921 | model against extracted array and columns | 6.9 minutes |
 | the same on a copy with tests/faults/replica_trip_divider_swapped.patch | tt, 105 C | model 311.2 us, transistors 309.4 us (0.59%); worst cell 36.8 us, hold ratio 0.909, so model_hold_ratio fails | the same | |
+| a copy of benches/margin.sp with the write device of row 5, column 0 10.47 mV easier and its read device 45.42 mV harder (the worst fs cell of `make retention`), held 46.8 us, run by ngspice on the header and netlist of the model_parameters run | fs, 1.62 V, 105 C | the 1 read with 116.0 mV, then 105.9 mV back to back; worst 0 185.4 mV; no wrong read | extracted | 51 s |
 | `make -o layout retention` | every process, 1.62 and 1.98 V, 105 C | doc/retention_model.csv (doc/model.md) | model, parameters from extracted blocks | 27.2 minutes on 2 cores |
 | `make model-macro MODEL_PROCESS=P MODEL_VDD=V` at the five processes and both supplies, and at fs, 1.62 V with CAL_TEMP=-40.0 | 105 C | 0 bit errors and 91 cycles in every run; codes 13 to 18 calibrated at 105 C, 23 at fs calibrated cold (doc/model.md) | model | about 18 s each |
 
