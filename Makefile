@@ -11,7 +11,7 @@ RTL := $(filter-out rtl/refresh_table.sv,$(wildcard rtl/*.sv)) $(TABLE)
 ICARUS_ONLY := benches/logic_tb.sv benches/logic_reset_tb.sv benches/model_macro_tb.sv
 COSIM_TOPS := $(patsubst benches/%.sv,$(COSIM)/%.vvp,$(filter-out $(ICARUS_ONLY),$(wildcard benches/*_tb.sv)))
 
-.PHONY: all cosim layout table test pytest signoff sim netlists crossings coldcal-crossings hold-disturbed
+.PHONY: all cosim layout kit-cells table test pytest signoff sim netlists crossings coldcal-crossings hold-disturbed
 
 all: cosim
 
@@ -44,17 +44,21 @@ pytest:
 layout:
 	sh layout/build.sh
 
+# the kit standard cells, extracted from the kit's layouts, for the schematic blocks that use them
+kit-cells:
+	$(PYTHON) tools/kit_cells.py
+
 # the whole sign-off, every configuration in signoff/ but the crossings; the last line of each
 # is its verdict, and only SIGNOFF PASS is signed off
 SIGNOFF_CONFIGS := signoff/rasp_keeper.toml signoff/gc_array.toml signoff/sense_column.toml
 
-signoff: cosim layout
+signoff: cosim layout kit-cells
 	status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: cosim pytest signoff
 
 # the whole macro at typical, with its figures
-sim: cosim layout
+sim: cosim layout kit-cells
 	signoff sim signoff/rasp_keeper.toml macro --corner tt
 
 # Crossings beside the sign-off corners (signoff/crossings.toml), outside CI. Each run's printed
@@ -77,7 +81,7 @@ coldcal-crossings: $(CROSSINGS)/coldcal@ff_hot_low.txt $(CROSSINGS)/coldcal@fs.t
 hold-disturbed: $(CROSSINGS)/hold_disturbed@sf_hot_high.txt
 	@cat $^
 
-$(CROSSINGS)/%.txt: cosim layout | $(CROSSINGS)
+$(CROSSINGS)/%.txt: cosim layout kit-cells | $(CROSSINGS)
 	signoff sim signoff/crossings.toml $(firstword $(subst @, ,$*)) --corner $(lastword $(subst @, ,$*)) --samples 0 -j 1 \
 		--out $(CROSSINGS)/$* > $@.log 2>&1
 	grep -v '^Not a sign-off' $@.log > $@
@@ -96,7 +100,7 @@ flow:
 RETENTION := build/retention_model
 
 .PHONY: retention
-retention: layout
+retention: layout kit-cells
 	signoff sim signoff/rasp_keeper.toml model_parameters --corner tt,ss,ff,sf,fs --at vdd=1.62,1.98 --at temp=105 \
 		--samples 0 -j 2 --out $(RETENTION)/signoff
 	$(PYTHON) tools/retention_model.py $(RETENTION)/signoff --expect 10 --jobs 2 --workdir $(RETENTION)/model \
