@@ -9,23 +9,23 @@ Vsoc vsoc 0 {vdd}
 Vreference vref_src 0 {vdd - 0.2}
 Rreference vref_src vref 2k
 
-* The clock has eleven rising edges, 20 ns apart from 10 ns, and stops low. Every input changes
+* The clock has twelve rising edges, 20 ns apart from 10 ns, and stops low. Every input changes
 * at the falling edge before the edge that takes it. The edges write FFFF to row 5, 0000 to row
-* 10, 5555 to row 3 and AAAA to row 12, refresh row 5, then read rows 10, 5, 12, 5, 3 and 12, so
-* that each word is read after a different one.
-Vclk clk_src 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n 11)
+* 10, 5555 to row 3 and AAAA to row 12, read row 12, refresh row 5, which must leave Q alone, then
+* read rows 10, 5, 12, 5, 3 and 12, so that each word is read after a different one.
+Vclk clk_src 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n 12)
 Ven en_src 0 {vdd}
 Vwe we_src 0 pwl(0 {vdd} 80n {vdd} 80.1n 0)
-Vrefresh refresh_src 0 pwl(0 0 80n 0 80.1n {vdd} 100n {vdd} 100.1n 0)
-Vre re_src 0 pwl(0 0 100n 0 100.1n {vdd})
-Vaddr0 addr0_src 0 pwl(0 {vdd} 20n {vdd} 20.1n 0 40n 0 40.1n {vdd} 60n {vdd} 60.1n 0 80n 0 80.1n {vdd} 100n {vdd}
-+ 100.1n 0 120n 0 120.1n {vdd} 140n {vdd} 140.1n 0 160n 0 160.1n {vdd} 200n {vdd} 200.1n 0)
-Vaddr1 addr1_src 0 pwl(0 0 20n 0 20.1n {vdd} 60n {vdd} 60.1n 0 100n 0 100.1n {vdd} 120n {vdd} 120.1n 0 180n 0 180.1n {vdd}
-+ 200n {vdd} 200.1n 0)
-Vaddr2 addr2_src 0 pwl(0 {vdd} 20n {vdd} 20.1n 0 60n 0 60.1n {vdd} 100n {vdd} 100.1n 0 120n 0 120.1n {vdd} 180n {vdd}
-+ 180.1n 0 200n 0 200.1n {vdd})
-Vaddr3 addr3_src 0 pwl(0 0 20n 0 20.1n {vdd} 40n {vdd} 40.1n 0 60n 0 60.1n {vdd} 80n {vdd} 80.1n 0 100n 0 100.1n {vdd}
-+ 120n {vdd} 120.1n 0 140n 0 140.1n {vdd} 160n {vdd} 160.1n 0 200n 0 200.1n {vdd})
+Vrefresh refresh_src 0 pwl(0 0 100n 0 100.1n {vdd} 120n {vdd} 120.1n 0)
+Vre re_src 0 pwl(0 0 80n 0 80.1n {vdd} 100n {vdd} 100.1n 0 120n 0 120.1n {vdd})
+Vaddr0 addr0_src 0 pwl(0 {vdd} 20n {vdd} 20.1n 0 40n 0 40.1n {vdd} 60n {vdd} 60.1n 0 100n 0 100.1n {vdd} 120n
++ {vdd} 120.1n 0 140n 0 140.1n {vdd} 160n {vdd} 160.1n 0 180n 0 180.1n {vdd} 220n {vdd} 220.1n 0)
+Vaddr1 addr1_src 0 pwl(0 0 20n 0 20.1n {vdd} 60n {vdd} 60.1n 0 120n 0 120.1n {vdd} 140n {vdd} 140.1n 0 200n 0
++ 200.1n {vdd} 220n {vdd} 220.1n 0)
+Vaddr2 addr2_src 0 pwl(0 {vdd} 20n {vdd} 20.1n 0 60n 0 60.1n {vdd} 120n {vdd} 120.1n 0 140n 0 140.1n {vdd}
++ 200n {vdd} 200.1n 0 220n 0 220.1n {vdd})
+Vaddr3 addr3_src 0 pwl(0 0 20n 0 20.1n {vdd} 40n {vdd} 40.1n 0 60n 0 60.1n {vdd} 100n {vdd} 100.1n 0 120n 0
++ 120.1n {vdd} 140n {vdd} 140.1n 0 160n 0 160.1n {vdd} 180n {vdd} 180.1n 0 220n 0 220.1n {vdd})
 
 * D: the even bits and the odd bits each take one wave
 Vd_even d_even_src 0 pwl(0 {vdd} 20n {vdd} 20.1n 0 40n 0 40.1n {vdd} 60n {vdd} 60.1n 0)
@@ -109,7 +109,7 @@ Cclk_wire clk 0 10f
 + v(xtop.xmem.rbl0) v(xtop.xmem.rbl1) v(xtop.xmem.rbl_rep) v(xtop.xmem.sae) v(xtop.xmem.wwl5) v(xtop.xmem.wbl0)
 + v(xtop.xmem.xsense0.vref_column) v(xtop.xmem.swung) v(xtop.xmem.rwl_en) v(xtop.xmem.go_read) v(xtop.mem_clk)
 .control
-tran 25p 230n
+tran 25p 250n
 let supply = 0
 meas tran supply find v(clk) at=15n
 let half = supply / 2
@@ -132,9 +132,9 @@ else
   echo "write_wbl_return_ns = $&write_wbl_return_ns"
 end
 
-* refresh of row 5 at the fifth edge
+* refresh of row 5 at the sixth edge
 let t_edge_refresh = 0
-meas tran t_edge_refresh when v(clk)=half rise=5
+meas tran t_edge_refresh when v(clk)=half rise=6
 let t_refresh_sae = 0
 meas tran t_refresh_sae when v(xtop.xmem.sae)=half rise=1 from=t_edge_refresh
 let t_refresh_wwl = 0
@@ -152,31 +152,33 @@ else
   echo "refresh_wbl_return_ns = $&refresh_wbl_return_ns"
 end
 
-* The word at each edge from the refresh on, as its even and odd bits (1 for a 1), and the word
-* before it on Q. Row 5 holds FFFF, row 10 0000, row 3 5555 and row 12 AAAA.
-let even_bits = vector(12)
-let odd_bits = vector(12)
-let even_bits[5] = 1
+* The word on Q after each edge from the first read on, as its even and odd bits (1 for a 1): the
+* read of row 12, the refresh, which leaves Q alone, then the six timed reads. Row 5 holds FFFF,
+* row 10 0000, row 3 5555 and row 12 AAAA.
+let even_bits = vector(13)
+let odd_bits = vector(13)
+let even_bits[5] = 0
 let odd_bits[5] = 1
 let even_bits[6] = 0
-let odd_bits[6] = 0
-let even_bits[7] = 1
-let odd_bits[7] = 1
-let even_bits[8] = 0
+let odd_bits[6] = 1
+let even_bits[7] = 0
+let odd_bits[7] = 0
+let even_bits[8] = 1
 let odd_bits[8] = 1
-let even_bits[9] = 1
+let even_bits[9] = 0
 let odd_bits[9] = 1
 let even_bits[10] = 1
-let odd_bits[10] = 0
-let even_bits[11] = 0
-let odd_bits[11] = 1
+let odd_bits[10] = 1
+let even_bits[11] = 1
+let odd_bits[11] = 0
+let even_bits[12] = 0
+let odd_bits[12] = 1
 
-* Q after the refresh and each read, 1 ns before the next edge, and the time of the last Q pin
-* to cross VDD/2 in each read
+* Q 1 ns before the next edge, and in each timed read the time of the last Q pin to cross VDD/2
 let errors = 0
 let read_access_ns = 0
-let access = vector(12)
-foreach edge 5 6 7 8 9 10 11
+let access = vector(13)
+foreach edge 5 6 7 8 9 10 11 12
   let t_edge = 0
   meas tran t_edge when v(clk)=half rise=$edge
   if t_edge = 0
@@ -202,7 +204,7 @@ foreach edge 5 6 7 8 9 10 11
     if expect_one = 0 & q_now > half
       let errors = errors + 1
     end
-    if $edge > 5 & expect_one = 1 & before_one = 0
+    if $edge > 6 & expect_one = 1 & before_one = 0
       let t_cross = 0
       meas tran t_cross when v(q$bit)=half rise=1 from=t_edge
       if t_cross = 0
@@ -212,7 +214,7 @@ foreach edge 5 6 7 8 9 10 11
         let t_last = t_cross
       end
     end
-    if $edge > 5 & expect_one = 0 & before_one = 1
+    if $edge > 6 & expect_one = 0 & before_one = 1
       let t_cross = 0
       meas tran t_cross when v(q$bit)=half fall=1 from=t_edge
       if t_cross = 0
@@ -230,9 +232,9 @@ foreach edge 5 6 7 8 9 10 11
 end
 echo "read_errors = $&errors"
 
-* the internal events of the read of FFFF after AAAA, at the ninth edge
+* the internal events of the read of FFFF after AAAA, at the tenth edge
 let t_edge_ones = 0
-meas tran t_edge_ones when v(clk)=half rise=9
+meas tran t_edge_ones when v(clk)=half rise=10
 let t_mem_clk = 0
 meas tran t_mem_clk when v(xtop.mem_clk)=half rise=1 from=t_edge_ones
 let t_go_read = 0
@@ -260,7 +262,7 @@ end
 
 * bitline swing at SAE while reading row 3 (5555), a 1 on RBL0 and a 0 on RBL1
 let t_edge_check = 0
-meas tran t_edge_check when v(clk)=half rise=10
+meas tran t_edge_check when v(clk)=half rise=11
 let t_sae = 0
 meas tran t_sae when v(xtop.xmem.sae)=half rise=1 from=t_edge_check
 let rbl_one = 0
@@ -289,12 +291,12 @@ end
 * The figures stand only when every measure behind them exists and every read was right.
 echo "missing_measures = $&missing"
 if missing = 0 & errors = 0
-  let access_zeros_ns = access[6]
-  let access_ones_ns = access[7]
-  let access_alternate_ns = access[8]
-  let access_ones_after_alternate_ns = access[9]
-  let access_checkerboard_ns = access[10]
-  let access_alternate_after_checkerboard_ns = access[11]
+  let access_zeros_ns = access[7]
+  let access_ones_ns = access[8]
+  let access_alternate_ns = access[9]
+  let access_ones_after_alternate_ns = access[10]
+  let access_checkerboard_ns = access[11]
+  let access_alternate_after_checkerboard_ns = access[12]
   echo "access_zeros_ns = $&access_zeros_ns"
   echo "access_ones_ns = $&access_ones_ns"
   echo "access_alternate_ns = $&access_alternate_ns"

@@ -38,7 +38,7 @@ Xarray wwl0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd rbl15
 + wbl_rep rbl_rep vdd 0 gc_array
 
-Xsense15 rbl15 vref pre_n sae q15 vdd 0 sense_column
+Xsense15 rbl15 vref pre_n sae q15 qb15 vdd 0 sense_column
 Xreplica rbl_rep vref pre_n go swung vdd 0 replica_sense
 
 .option klu

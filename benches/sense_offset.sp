@@ -48,7 +48,7 @@ Xsae_drive sae_src 0 0 vdd vdd sae sky130_fd_sc_hd__buf_4
 * bitline load: sixteen cell drains and the estimated wire
 Crbl_wire rbl 0 16f
 
-Xcolumn rbl vref pre_n sae q vdd 0 sense_column
+Xcolumn rbl vref pre_n sae q qb vdd 0 sense_column
 Xq_load q 0 0 vdd vdd q_out sky130_fd_sc_hd__buf_2
 
 .subckt pass_gate A B ON ON_N VDD VSS

@@ -25,13 +25,14 @@ Cref_wire REF_Q VSS 4f
 * write data clock
 * CLK passes only in write cycles, so the sixteen data latches stay still through refreshes
 * and reads. WCLK_N comes straight from the nand, one gate after CLK, because the latches close
-* on it and the D pins may change 1 ns after the edge.
+* on it; D must still hold for 10 ns after the edge, as at ss they close more than 1 ns after it.
 Xwrite_enable WE CLK VSS VSS VDD VDD WE_HELD sky130_fd_sc_hd__dlxtn_1
 Xwrite_clock_n CLK WE_HELD VSS VSS VDD VDD WCLK_N sky130_fd_sc_hd__nand2_2
 Xwrite_clock WCLK_N VSS VSS VDD VDD WCLK sky130_fd_sc_hd__inv_2
 
 * read: precharge off, RWL on until the replica bitline has crossed its trip level, then SAE
-Xprecharge_off GO_READ VSS VSS VDD VDD PRE_N sky130_fd_sc_hd__buf_2
+* A buf_1 on PRE_N: the precharge pfets are 0.42 um, and the read starts from GO_READ in any case.
+Xprecharge_off GO_READ VSS VSS VDD VDD PRE_N sky130_fd_sc_hd__buf_1
 
 * SAE fires at the falling CLK edge at the latest, so a read of a row whose replica
 * cell holds no 1 (never written, or held past its retention) still ends.
@@ -83,12 +84,13 @@ Xwbl_off WBL_OPEN WINDOW VSS VSS VDD VDD WBL_OFF sky130_fd_sc_hd__nor2b_1
 Cwbl_open_wire WBL_OPEN VSS 1f
 
 * bitline enables, active low for the o22ai in each write driver
-* A nand2_2 each: the o22ai pulls WBL down in one stage, so WBL falls only as fast as its
-* enable rises across 16 fF of wire and sixteen inputs. With a nand2_1 WBL came back to
-* 0 V 0.38 ns later after a refresh at ss.
+* The o22ai pulls WBL down in one stage, so WBL falls only as fast as its enable rises across
+* 16 fF of wire and sixteen inputs. The write enable is a nand2_2, because CLK must stay high
+* until WBL is back at 0 V after a write. The refresh enable is a nand2_1: a refresh holds its
+* row, command and data until the next rising edge, and at ss its WBLs return 14.2 ns after it.
 Xwbl_en WBL_OPEN WINDOW VSS VSS VDD VDD WBL_EN sky130_fd_sc_hd__and2_1
 Xwbl_en_d WBL_EN GO_WRITE VSS VSS VDD VDD WBL_EN_D_N sky130_fd_sc_hd__nand2_2
-Xwbl_en_r WBL_EN REF_Q VSS VSS VDD VDD WBL_EN_R_N sky130_fd_sc_hd__nand2_2
+Xwbl_en_r WBL_EN REF_Q VSS VSS VDD VDD WBL_EN_R_N sky130_fd_sc_hd__nand2_1
 Cwbl_en_wire WBL_EN VSS 2f
 
 * replica write bitline: a 1 with every write and refresh of the row

@@ -57,23 +57,27 @@ foreach x {1.6 6.4} {
 # Diffusion tops line up at y = 6.15, so every gate contact sits on one row.
 set pfet_top 6.15
 foreach {name x w l} {
-    Xreset_x_zero 0.91 0.42 0.15  Xreset_out_zero 1.91 0.42 0.15  Xlatch_p_zero 3.035 3.0 0.4
-    Xlatch_p_one 4.285 3.0 0.4  Xreset_out_one 5.41 0.42 0.15  Xreset_x_one 6.41 0.42 0.15
+    Xreset_x_zero 0.91 0.42 0.15  Xreset_out_zero 1.91 0.42 0.15  Xlatch_p_zero 3.035 1.0 0.3
+    Xlatch_p_one 4.285 1.0 0.3  Xreset_out_one 5.41 0.42 0.15  Xreset_x_one 6.41 0.42 0.15
 } {
     transistor $pfet $name $x [expr {$pfet_top - $w / 2.0}] $w $l 1 top
 }
 
 # pfet sources down to the VDD rail
-foreach {x y} {1.13 5.73 1.69 5.73 3.38 3.15 3.94 3.15 5.63 5.73 6.19 5.73} {
+foreach {x y} {1.13 5.73 1.69 5.73 3.33 5.15 3.99 5.15 5.63 5.73 6.19 5.73} {
     rect m1 [expr {$x - 0.115}] [row_y 2.9] [expr {$x + 0.115}] [expr {$y + 0.05}]
 }
-# OUT_ZERO and OUT_ONE drains joined under the diffusion
-rect m1 2.015 2.9 2.805 3.2
+
+# OUT_ZERO and OUT_ONE drains joined below the diffusion
+rect m1 2.015 2.9 2.855 3.2
 rect m1 2.015 2.9 2.245 5.78
-rect m1 4.515 2.9 5.305 3.2
+rect m1 2.625 2.9 2.855 5.2
+rect m1 4.465 2.9 5.305 3.2
+rect m1 4.465 2.9 4.695 5.2
 rect m1 5.075 2.9 5.305 5.78
 via1 2.51 3.05 1
 via1 4.81 3.05 1
+
 # X drains of the reset pfets go up on m2
 via1 0.69 5.94
 via1 6.63 5.94
@@ -81,14 +85,14 @@ via1 6.63 5.94
 # StrongARM nfets: the cross-coupled pair over the pfet pair, the tail beside it
 # The tail's gate contact meets the SAE group on the right.
 set nfet_bottom 7.3
-transistor $nfet Xlatch_n_zero 3.035 [expr {$nfet_bottom + 1.5}] 3.0 0.4 1 bottom
-transistor $nfet Xlatch_n_one 4.285 [expr {$nfet_bottom + 1.5}] 3.0 0.4 1 bottom
+transistor $nfet Xlatch_n_zero 3.035 [expr {$nfet_bottom + 1.0}] 2.0 0.3 1 bottom
+transistor $nfet Xlatch_n_one 4.285 [expr {$nfet_bottom + 1.0}] 2.0 0.3 1 bottom
 transistor $nfet Xtail 5.9 [expr {$nfet_bottom + 0.5}] 1.0 0.3 1 bottom
 
 # gate columns between the pfet and nfet contact rows
 # OUT_ONE at x = 3.035, OUT_ZERO at 4.285, SAE at 5.9 (the tail)
-foreach {x half} {3.035 0.18 4.285 0.18 5.9 0.145} {
-    rect m1 [expr {$x - $half}] 6.355 [expr {$x + $half}] 7.14
+foreach x {3.035 4.285 5.9} {
+    rect m1 [expr {$x - 0.145}] 6.355 [expr {$x + 0.145}] 7.14
 }
 rect m1 0.765 6.355 2.055 6.63
 rect m1 5.265 6.355 6.555 6.63
@@ -102,10 +106,10 @@ rect m2 2.51 6.85 4.285 7.05
 via1 4.285 6.95
 rect m2 3.035 6.37 4.81 6.57
 via1 3.035 6.47
-via1 3.38 7.6
-rect m2 2.51 7.5 3.38 7.7
-via1 3.94 7.6
-rect m2 3.94 7.5 4.81 7.7
+via1 3.33 7.6
+rect m2 2.51 7.5 3.33 7.7
+via1 3.99 7.6
+rect m2 3.99 7.5 4.81 7.7
 
 # SAE: the two gate groups meet on m3, which runs across the column
 rect m3 0 6.32 $width 6.62
@@ -127,8 +131,7 @@ transistor $nfet Xin_right 4.73 $quad_y 1.5 0.5 2 top
 # channel between the nfets and the quad, on m2 tracks:
 # TAIL at y = 12.15, X_ZERO at 11.65, X_ONE at 11.15, VSS at 10.65
 # The two X tracks mirror each other, so the X nodes carry equal wire.
-set nfet_top [expr {$nfet_bottom + 3.0}]
-foreach {x y} {2.69 11.65 4.63 11.15 6.195 12.15} {
+foreach {x y} {2.74 11.65 4.58 11.15 6.195 12.15} {
     rect m1 [expr {$x - 0.115}] [expr {$nfet_bottom + 0.5}] [expr {$x + 0.115}] [expr {$y + 0.16}]
     via1 $x $y
 }
@@ -169,22 +172,28 @@ rect m2 0 15.2 $width 15.4
 rect m2 0 15.7 $width 15.9
 
 # precharge and reference sample pfets, gated by PRE_N on m1 above them
-set sample_bottom 16.7
-transistor $pfet Xprecharge 1.58 [expr {$sample_bottom + 0.5}] 1.0 0.15 1 top
-transistor $pfet Xreference_sample 5.74 [expr {$sample_bottom + 0.5}] 1.0 0.15 1 top
+# The diffusion tops stay at y = 17.7, under the PRE_N line, and the source
+# and drain wires rise from below to meet the diffusion.
+set sample_top 17.7
+set sample_width 0.42
+set sample_bottom [expr {$sample_top - $sample_width}]
+set sample_y [expr {$sample_top - $sample_width / 2.0}]
+set sample_contact [expr {$sample_bottom + 0.05}]
+transistor $pfet Xprecharge 1.58 $sample_y $sample_width 0.15 1 top
+transistor $pfet Xreference_sample 5.74 $sample_y $sample_width 0.15 1 top
 rect m1 0 17.905 $width 18.135
 rect nwell 0 16.35 $width 18.25
 
 # precharge: VDD source, RBL drain
-rect m1 1.245 15.64 1.475 $sample_bottom
+rect m1 1.245 15.64 1.475 $sample_contact
 via1 1.36 15.8
-rect m1 1.685 14.64 1.915 $sample_bottom
+rect m1 1.685 14.64 1.915 $sample_contact
 via1 1.8 17.2
 rect m2 1.7 17.2 1.9 21.0
 # reference sample: VREF source, VREF_COLUMN drain
-rect m1 5.845 15.14 6.075 $sample_bottom
+rect m1 5.845 15.14 6.075 $sample_contact
 via1 5.96 15.3
-rect m1 5.405 16.185 5.635 $sample_bottom
+rect m1 5.405 16.185 5.635 $sample_contact
 rect m1 3.545 16.185 5.635 16.415
 
 # n-tap for the sampling pfets' well
@@ -233,6 +242,7 @@ via3 0.3 15.8
 pin VSS m1 6.9 [row_y 0]
 pin VDD m1 6.9 [row_y 2.72]
 pin Q m1 3.9 [row_y 2.2]
+pin QB m1 3.92 [row_y 1.45]
 pin SAE m3 0.2 6.47
 pin VREF m2 0.2 15.3
 pin PRE_N m1 0.2 18.02

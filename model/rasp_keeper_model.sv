@@ -55,17 +55,30 @@ module rasp_keeper_model #(
   );
 
   // commands gated by CAL_DONE, as the netlist's clock gate does
+  logic mem_clk;
+  logic [15:0] column_q;
+  assign mem_clk = CLK & CAL_DONE;
+
   array_model #(
       .MISMATCH(MISMATCH),
       .SEED(SEED)
   ) memory (
-      .CLK(CLK & CAL_DONE),
+      .CLK(mem_clk),
       .ADDR(ADDR),
       .WE(WE),
       .RE(RE),
       .REF(REF),
       .D(D),
-      .Q(Q)
+      .Q(column_q)
   );
+
+  // Q follows the columns only through the cycle of a read, so a refresh leaves it alone
+  logic read;
+  initial begin
+    read = 1'b0;
+    Q = '0;
+  end
+  always @(posedge mem_clk) read <= RE;
+  always @(read or column_q) if (read) Q = column_q;
 
 endmodule

@@ -51,6 +51,10 @@ def lef_areas(pdk_root):
     return areas
 
 
+# ngspice ends a line's netlist at ';' or at a '$' that follows white space
+INLINE_COMMENT = re.compile(r";|\s\$")
+
+
 def parameters(words):
     found = {}
     for word in words:
@@ -74,6 +78,7 @@ def subcircuits(paths):
     for path in paths:
         lines = []
         for line in path.read_text().splitlines():
+            line = INLINE_COMMENT.split(line, maxsplit=1)[0]
             if line.startswith("+") and lines:
                 lines[-1] += " " + line[1:]
             else:

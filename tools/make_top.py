@@ -13,9 +13,12 @@ OUTPUTS = [*(f"Q{bit}" for bit in range(16)), "HOLD"]
 PORTS = [*INPUTS, "VREF", *OUTPUTS, "VDD", "VSS"]
 
 # estimated wire loads on the inner side of each buffer, in fF: a clock or address net runs the
-# length of the periphery (about 60 um of met1/met2), data nets reach one column
+# length of the periphery (about 60 um of met1/met2), data nets reach one column. Each read data
+# latch sits right below its column, so its input wire is short and the run to the pin edge is on
+# its output (Q_PIN_WIRE_FF).
 WIRE_FF = {"CLK": 12, "EN": 8, "ADDR": 8, "WE": 8, "RE": 8, "REF": 8, "D": 4, "DET_EN": 6, "KICK": 4, "CODE": 4,
-           "Q": 4, "HOLD": 4}
+           "Q": 1, "HOLD": 4}
+Q_PIN_WIRE_FF = 4
 
 
 # The clock and the detector's pins keep a buf_2. Memory pins take a buf_1, whose smaller
@@ -44,10 +47,22 @@ def lines():
         yield f"xin_{name.lower()} {name} VSS VSS VDD VDD {name.lower()}_i sky130_fd_sc_hd__{buffer(name)}"
         yield f"cw_{name.lower()} {name.lower()}_i VSS {wire(name)}f"
     yield ""
-    yield "* output buffers"
+    yield "* read data latches, open for the whole cycle of a read"
+    yield "* A refresh updates the sense columns' data latches for its write-back, but Q keeps the last"
+    yield "* word read, so a sweep of alternating words does not toggle the Q pins and their loads."
+    yield "xread_flag mem_clk re_i VSS VSS VDD VDD read sky130_fd_sc_hd__dfxtp_1"
+    yield "xread_invert read VSS VSS VDD VDD read_n sky130_fd_sc_hd__inv_1"
+    yield "cw_read read VSS 16f"
+    yield "cw_read_n read_n VSS 16f"
     for name in OUTPUTS:
-        yield f"xout_{name.lower()} {name.lower()}_i VSS VSS VDD VDD {name} sky130_fd_sc_hd__{buffer(name)}"
-        yield f"cw_{name.lower()} {name.lower()}_i VSS {wire(name)}f"
+        if name.startswith("Q"):
+            yield f"xout_{name.lower()} {name.lower()}_i read read_n {name} VDD VSS out_latch"
+            yield f"cw_{name.lower()} {name.lower()}_i VSS {wire(name)}f"
+            yield f"cw_pin_{name.lower()} {name} VSS {Q_PIN_WIRE_FF}f"
+    yield ""
+    yield "* detector output buffer"
+    yield f"xout_hold hold_i VSS VSS VDD VDD HOLD sky130_fd_sc_hd__{buffer('HOLD')}"
+    yield f"cw_hold hold_i VSS {wire('HOLD')}f"
     yield ""
     yield "* memory clock, gated off until calibration is done: the array sees no edge while the"
     yield "* detector decides, and the SoC's clock costs nothing here before EN"

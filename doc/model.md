@@ -20,7 +20,9 @@ the model and compares it with a transistor run at the same corner.
 array_model has mem_core's port in the README's names (CLK, ADDR[3:0], WE, RE, REF, D[15:0],
 Q[15:0]) and reads its parameters from `+model_parameters=FILE`. A write takes effect at the
 rising edge, a read senses 3 ns after it, and a refresh writes the sensed word back.
-rasp_keeper_model passes the memory clock only once CAL_DONE is high, as the netlist's clock gate does.
+rasp_keeper_model passes the memory clock only once CAL_DONE is high, as the netlist's clock gate does,
+and its Q follows the array only through the cycle of a read, as the netlist's read data latches do,
+so a write or a refresh leaves Q alone.
 
 ## Equations
 

@@ -28,3 +28,38 @@ its [[cell]] entry with parasitics = "c" in signoff/rasp_keeper.toml. signoff gi
 inside a schematic block from the kit's plain netlists, so each block's schematic list also names
 build/extracted/kit_cells.spice, which tools/kit_cells.py writes with `signoff extract` (listed in
 signoff/pending as a tool item).
+
+## Fix: refresh energy
+
+A split of the sweep by a 0 V source in each part's supply (a copy of the power deck, tt, the
+design's state at each step) showed where the charge went: the StrongARM latches about 33 pJ, the
+write-back of sixteen 1s 12 pJ, the SAE buffer 8 pJ, and in the checkerboard about 8 pJ in the sense
+columns' data latches and the Q pins, which every refresh of alternating words toggled. The circuit
+was mended there:
+
+- Q keeps the last word read. Each Q pin is driven by an out_latch (a transmission-gate latch with a
+  keeper and a pin driver), open for the whole cycle of a read by a flop on RE. A refresh still
+  updates the sense columns' own latches for its write-back, but no longer the pins and their loads.
+- The sense column's StrongARM has 2/0.3 cross-coupled nfets and 1/0.3 pfets instead of 3/0.4 each,
+  and 0.42 um precharge and reference-sample pfets instead of 1 um. The write driver takes the
+  column's own QB, so its data inverter is gone.
+- mem_core carried 20 fF on SAE and on PRE_N for the lines across the sixteen columns, which the
+  extracted columns already hold; it now adds 4 fF each for the run from ctrl_timing.
+- PRE_N is driven by a buf_1 and the refresh WBL enable by a nand2_1.
+
+| Step (design runs, power at tt, kit cells extracted) | Checkerboard | All 1s | All 0s |
+|---|---|---|---|
+| before (commit 7b034e6) | 120.72 pJ | 111.79 pJ | 92.18 pJ |
+| Q held, StrongARM resized | 102.71 pJ | 101.96 pJ | 82.4 pJ |
+| and larger cells on the read path (dfrtp_2, and2_2, and3_2, dlclkp_2, SAE on an inv_8) | 105.28 pJ | 103.85 pJ | |
+| and QB to the write driver, 0.42 um precharge pfets in the columns and the replica | 101.61 pJ | 101.79 pJ | 82.78 pJ |
+| and SAE and PRE_N wire of 4 fF | 99.24 pJ | 100.18 pJ | 81.97 pJ |
+| and buf_1 on PRE_N, nand2_1 refresh enable | 98.20 pJ | 99.45 pJ | 80.94 pJ |
+| and SAE back on an inv_4 | 96.77 pJ | 97.88 pJ | 79.54 pJ |
+| and the replica precharge back at 1 um, with the dfrtp_1, and2_1, and3_1 and dlclkp_1 of before (the design as it is) | 96.16 pJ | 97.97 pJ | 78.73 pJ |
+
+Tried and not kept: the StrongARM without its X reset pfets moved the extracted offset mean to
+-13.8 mV and made it depend on the idle time by 17 mV; a replica comparator tail of 0.42/1.0 saved
+about 1 pJ but slowed SWUNG by 0.12 ns, which lets the 1s swing longer and hides the replica
+divider fault; a 0.42 um replica precharge pfet took 12 mV from the fs tail's margin (a copy of
+the margin deck at fs with the worst cell of signoff/pending's fs tail).
