@@ -14,7 +14,9 @@ Xreg_a3 CLK ADDR3 VSS VSS VDD VDD A3 sky130_fd_sc_hd__dfxtp_1
 * edge. EN is taken unregistered because the macro's clock gate already holds it.
 Xread_request RE REF EN VSS VSS VDD VDD READ_REQUEST sky130_fd_sc_hd__o21a_1
 Xwrite_request WE EN VSS VSS VDD VDD WRITE_REQUEST sky130_fd_sc_hd__and2_1
-Xgo_read CLK READ_REQUEST DONE_N VSS VSS VDD VDD GO_READ sky130_fd_sc_hd__dfrtp_1
+* GO_READ starts the read, so its flop is a dfrtp_2: its load of five gates took 0.93 ns from the
+* clock at ss behind a dfrtp_1.
+Xgo_read CLK READ_REQUEST DONE_N VSS VSS VDD VDD GO_READ sky130_fd_sc_hd__dfrtp_2
 Xgo_write CLK WRITE_REQUEST DONE_N VSS VSS VDD VDD GO_WRITE sky130_fd_sc_hd__dfrtp_1
 Xreg_ref CLK REF VSS VSS VDD VDD REF_Q sky130_fd_sc_hd__dfxtp_1
 Cread_request_wire READ_REQUEST VSS 1f
@@ -43,7 +45,7 @@ Xlate CLK GO_READ VSS VSS VDD VDD LATE sky130_fd_sc_hd__nor2b_1
 * 1 V/ns at ss and every gate adds swing.
 Xsensed_hold SENSED GO_READ SWUNG LATE VSS VSS VDD VDD SENSED_N sky130_fd_sc_hd__a211oi_2
 Xsensed SENSED_N VSS VSS VDD VDD SENSED sky130_fd_sc_hd__inv_1
-Xrwl_en GO_READ SENSED_N VSS VSS VDD VDD RWL_EN sky130_fd_sc_hd__and2_1
+Xrwl_en GO_READ SENSED_N VSS VSS VDD VDD RWL_EN sky130_fd_sc_hd__and2_2
 Xsae SENSED_N VSS VSS VDD VDD SAE sky130_fd_sc_hd__inv_4
 Xsae_delay SAE VSS VSS VDD VDD SENSED_LATE sky130_fd_sc_hd__dlygate4sd1_1
 Xread_done REF_Q SENSED_LATE VSS VSS VDD VDD READ_DONE sky130_fd_sc_hd__nor2b_1
@@ -87,7 +89,7 @@ Cwbl_open_wire WBL_OPEN VSS 1f
 * The o22ai pulls WBL down in one stage, so WBL falls only as fast as its enable rises across
 * 16 fF of wire and sixteen inputs. The write enable is a nand2_2, because CLK must stay high
 * until WBL is back at 0 V after a write. The refresh enable is a nand2_1: a refresh holds its
-* row, command and data until the next rising edge, and at ss its WBLs return 14.2 ns after it.
+* row, command and data until the next rising edge, and at ss its WBLs return 13.8 ns after it.
 Xwbl_en WBL_OPEN WINDOW VSS VSS VDD VDD WBL_EN sky130_fd_sc_hd__and2_1
 Xwbl_en_d WBL_EN GO_WRITE VSS VSS VDD VDD WBL_EN_D_N sky130_fd_sc_hd__nand2_2
 Xwbl_en_r WBL_EN REF_Q VSS VSS VDD VDD WBL_EN_R_N sky130_fd_sc_hd__nand2_1

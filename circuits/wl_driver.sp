@@ -25,10 +25,11 @@ Xinv_a2 A2 VSS VSS VDD VDD A2_N sky130_fd_sc_hd__inv_1
 Xinv_a3 A3 VSS VSS VDD VDD A3_N sky130_fd_sc_hd__inv_1
 
 * predecode: the enables enter here, so a row moves only when they do
-Xpre_read0 A0_N A1_N RWL_EN VSS VSS VDD VDD READ_LOW0 sky130_fd_sc_hd__and3_1
-Xpre_read1 A0 A1_N RWL_EN VSS VSS VDD VDD READ_LOW1 sky130_fd_sc_hd__and3_1
-Xpre_read2 A0_N A1 RWL_EN VSS VSS VDD VDD READ_LOW2 sky130_fd_sc_hd__and3_1
-Xpre_read3 A0 A1 RWL_EN VSS VSS VDD VDD READ_LOW3 sky130_fd_sc_hd__and3_1
+* The read predecoders are and3_2, since each drives four RWL pull-down gates on the read path.
+Xpre_read0 A0_N A1_N RWL_EN VSS VSS VDD VDD READ_LOW0 sky130_fd_sc_hd__and3_2
+Xpre_read1 A0 A1_N RWL_EN VSS VSS VDD VDD READ_LOW1 sky130_fd_sc_hd__and3_2
+Xpre_read2 A0_N A1 RWL_EN VSS VSS VDD VDD READ_LOW2 sky130_fd_sc_hd__and3_2
+Xpre_read3 A0 A1 RWL_EN VSS VSS VDD VDD READ_LOW3 sky130_fd_sc_hd__and3_2
 Xpre_write0 A0_N A1_N WWL_EN VSS VSS VDD VDD WRITE_LOW0 sky130_fd_sc_hd__and3_1
 Xpre_write1 A0 A1_N WWL_EN VSS VSS VDD VDD WRITE_LOW1 sky130_fd_sc_hd__and3_1
 Xpre_write2 A0_N A1 WWL_EN VSS VSS VDD VDD WRITE_LOW2 sky130_fd_sc_hd__and3_1

@@ -242,3 +242,32 @@ records (L1 to L10), and the revised plan was read once more (V1 to V5).
        interval with the write devices at 4.5 sigma; the replica column is part of the drawn
        array.
      - ``tests/test_make_table.py``; margin bench; the gc_array configuration
+
+Findings after the extracted periphery
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - K1
+     - Refresh sweep 112 to 121 pJ against 100 once kit cells carry their layouts' junctions and wiring.
+     - serious
+     - Q held between reads; smaller StrongARM and precharge pfets; QB to the write drivers; SAE and
+       PRE_N wire counted once.
+     - power bench, four patterns
+   * - K2
+     - Read access of sixteen 1s at ss 6.30 ns against 6 ns with extracted kit cells.
+     - serious
+     - Stronger GO_READ flop, RWL_EN gate, read predecoders and clock gate; Q driven by a read latch.
+     - access bench, last Q pin
+   * - K3
+     - Documents called the kit cells schematic with junctions, and named no Q load.
+     - minor
+     - Kit cells stated as extracted from the kit's layouts; each Q pin drives one kit gate and 10 fF.
+     - README, datasheet

@@ -66,7 +66,7 @@ def lines():
     yield ""
     yield "* memory clock, gated off until calibration is done: the array sees no edge while the"
     yield "* detector decides, and the SoC's clock costs nothing here before EN"
-    yield "xclk_gate clk_i en_i VSS VSS VDD VDD mem_clk sky130_fd_sc_hd__dlclkp_1"
+    yield "xclk_gate clk_i en_i VSS VSS VDD VDD mem_clk sky130_fd_sc_hd__dlclkp_2"
     yield "cw_mem_clk mem_clk VSS 10f"
     yield ""
     yield "* memory core"

@@ -38,21 +38,25 @@ macro is in model/. The datasheet is doc/datasheet.md.
 
 ## Results
 
-Every figure below was measured by `signoff run` in one CI run on a clean clone of commit b0441ed. The array with
-its replica column and the sixteen sense columns are drawn (doc/layout.md), and every bench that
-reads the memory simulates them as extracted (capacitance only). The rest of the macro is schematic,
-with estimated wire loads and junction areas. Each figure names the bench and corner that made it.
-Rows not met, and parts not built yet, are listed in `signoff/pending`.
+The array with its replica column and the sixteen sense columns are drawn (doc/layout.md), and every
+bench that reads the memory simulates them as extracted (capacitance only). The rest is schematic
+with estimated wire loads and junction areas, and the kit's standard cells are extracted from the
+kit's layouts (`tools/kit_cells.py`). The read access, refresh energy and idle current rows are design
+runs of `signoff sim` on this netlist (doc/runs.md). Every other figure was measured by `signoff
+run` in one CI run on a clean clone of commit b0441ed, whose benches took the kit cells from the
+kit's plain netlists, without junction areas or wiring, and whose sense column and periphery came
+before the changes of doc/notes/kit-cell-parasitics.md. Each figure names the bench and corner that
+made it. Rows not met, and parts not built yet, are listed in `signoff/pending`.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
 | Bit errors, checkerboard and inverse, calibrated refresh | 0 at every corner | 0 at tt, ss, ff, sf and fs (codes 16, 17, 16, 14, 18; intervals 1849 to 1965 cycles) | macro, every corner, extracted |
 | Bit errors, calibrated at -40 C, held and read at 105 C | 0 at ff | 0 (cold code 20, interval 41.76 us, sense margin 153.4 mV; hot code 16) | coldcal, ff, extracted |
 | Sense margin at the end of the calibrated interval | at least 50 mV at ff | 153.4 mV; 171.2 mV at tt, 143.0 mV at fs, 177.6 mV at ss, 173.7 mV at sf | macro, ff, extracted |
-| Read access, CLK pin to Q pin | at most 6 ns at ss | 4.96 ns | access, ss, extracted |
+| Read access, CLK pin to Q pin, each Q pin loaded by a kit inv_1 and 10 fF | at most 6 ns at ss | 5.61 ns (a word of sixteen 1s read after 0000) | access, ss, extracted, design run |
 | Calibration, cycles after reset release | at most 100 | 91 at every corner | macro, extracted |
-| Refresh sweep energy | at most 100 pJ at tt | 99.94 pJ | power, tt (all 1s), extracted |
-| Idle current, detector disabled, CLK stopped | at most 0.25 uA at tt | 0.035 uA | power, tt, extracted |
+| Refresh sweep energy, each Q pin loaded by a kit inv_1 and 10 fF | at most 100 pJ at tt | 98.44 pJ for all 1s (checkerboard 96.83, inverse 96.67, all 0s 79.54 pJ) | power, tt, extracted, design run |
+| Idle current, detector disabled, CLK stopped | at most 0.25 uA at tt | 0.039 uA | power, tt, extracted, design run |
 | Detector code, ss / tt / ff at 27 C | 1 to 30, at least 1 LSB apart | 15 / 16 / 17 | detector, schematic |
 | Detector code spread over 40 mismatch samples | at most 1 LSB | 0 LSB, every sample reads 16 | detector, tt, 40 samples, schematic |
 | Bias start-up to 1% of I0 at code 16 | at most 240 ns | 79.7 to 207.6 ns | startup, every corner, schematic |
@@ -66,8 +70,8 @@ Rows not met, and parts not built yet, are listed in `signoff/pending`.
 | Worst fresh 0 margin through a refresh and a read, cold (project row) | at least 90 mV at ss and sf | 177.3 mV at ss, 170.6 mV at sf | read_swing, extracted |
 | Sense latch offset sigma, 40 samples (project row) | at most 10 mV at ff | 7.89 mV | sense_offset, ff, extracted column |
 | Worst of 256 model cells over the longest interval the table gives the process (project row) | at least 1 at tt, 105 C | 5.89 (238.6 us over 40.5 us) | model, tt at 105 C, parameters from the extracted array and columns |
-| gc_array: DRC, LVS, far read ratio | 0, match, at least 2 | 0, match, 11.2 (sf) to 56.6 (fs) | signoff/gc_array.toml |
-| sense_column: DRC, LVS, SAE to Q at 50 mV | 0, match, at most 1.5 ns | 0, match, 0.54 to 0.90 ns; no wrong read at 20 mV (stretch) | signoff/sense_column.toml |
+| gc_array: DRC, LVS, far read ratio | 0, match, at least 2 | 0, match, 11.2 (sf) to 56.9 (fs) | signoff/gc_array.toml, run on this netlist outside CI |
+| sense_column: DRC, LVS, SAE to Q at 50 mV | 0, match, at most 1.5 ns | 0, match, 0.43 (ff) to 0.71 ns (fs); no wrong read at 20 mV (stretch) | signoff/sense_column.toml, run on this netlist outside CI |
 
 The stretch ratio (interval of a typical die over a fast one, both calibrated at 105 C) is 1:
 calibrated at 105 C, tt reads 15 and ff 16, and the table gives every code from 11 to 16 the sf
@@ -76,8 +80,8 @@ die's 1849 cycles, because the window of two codes around the sf span reaches th
 The array with its replica column is 1090.6 um2 and one sense column 157.9 um2 (16 of them
 2526 um2), from signoff's layout figures. Both are drawn with the kit's device generators. The
 rest is not drawn. Estimated from its netlists (`python3 tools/area_estimate.py`, doc/datasheet.md),
-the detector would take 9,100 to 24,200 um2, the analog top 14,700 to 31,000 um2, and with the
-routed calibration logic (4,723 um2 of core) the whole macro 19,400 to 35,700 um2.
+the detector would take 9,100 to 31,200 um2, the analog top 14,900 to 39,500 um2, and with the
+routed calibration logic (4,723 um2 of core) the whole macro 19,600 to 44,200 um2.
 
 ## How it works
 
@@ -101,12 +105,12 @@ from the rising clock edge, so WWL and WBL are released whatever CLK does next.
 | Port | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| CLK | input | 50 MHz, rising edge; may stop high or low between accesses, high for at least 9 ns after a write |
+| CLK | input | 50 MHz, rising edge; may stop high or low between accesses, high for at least 10 ns after a write |
 | RST_N | input | asynchronous reset; its release starts calibration |
 | ADDR[3:0], D[15:0] | input | word address and write data |
 | WE, RE, REF | input | write, read, refresh one word; ignored until CAL_DONE |
 | VREF | analog input | sense reference, about 200 mV below VDD and tracking it |
-| Q[15:0] | output | read data, valid within 6 ns of the clock edge, held until the next read or refresh |
+| Q[15:0] | output | read data, valid within 6 ns of the clock edge and held until the next read; each Q pin drives one kit gate and up to 10 fF of wire |
 | CAL_DONE | output | calibration finished |
 | DET_CODE[4:0] | output | raw detector code, for test |
 | INTERVAL[15:0] | output | refresh interval in CLK cycles, saturating |

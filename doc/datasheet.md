@@ -11,25 +11,28 @@ turns the code into the refresh interval, which the macro hands to the host.
 The macro is delivered as two views: the transistor netlist `circuits/rasp_keeper.sp`, with a kit
 buffer on every digital pin, and the synthesisable calibration logic `rtl/cal_ctrl.sv` with its
 generated table `rtl/refresh_table.sv`. The memory array and its sixteen sense columns are drawn;
-the rest is schematic (see Area below).
+the rest is schematic with estimated wire loads and junction areas, and the kit's standard cells are
+simulated as extracted from the kit's layouts (see Area below).
 
 Every figure on this page names the run that made it and says whether it comes from the model, the
 schematic or the extracted layout. Unless a row says otherwise, the figures are from the CI run of
 commit b0441ed (`.ci/run` on a clean clone, 8 cores, 52.6 minutes, SIGNOFF PASS in all three
-configurations).
+configurations), whose benches took the kit cells from the kit's plain netlists and whose sense
+column and periphery came before the changes of doc/notes/kit-cell-parasitics.md. Rows marked as
+design runs are `signoff sim` runs on this netlist, with every kit cell extracted (doc/runs.md).
 
 ## Ports
 
 | Port | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V, one supply for the whole macro |
-| CLK | input | 50 MHz, rising edge; may stop high or low between accesses, high for at least 9 ns after a write |
+| CLK | input | 50 MHz, rising edge; may stop high or low between accesses, high for at least 10 ns after a write |
 | RST_N | input | asynchronous reset, active low; its release starts calibration |
 | ADDR[3:0] | input | word address |
 | D[15:0] | input | write data |
 | WE, RE, REF | input | write, read, refresh one word (read and write back in one cycle); at most one a cycle, ignored until CAL_DONE |
 | VREF | analog input | sense reference from the SoC, about 200 mV below VDD and tracking it |
-| Q[15:0] | output | read data, held until the next read or refresh |
+| Q[15:0] | output | read data, held until the next read; a write or a refresh leaves it alone. Each Q pin drives one kit gate and up to 10 fF of wire |
 | CAL_DONE | output | calibration finished; stays high until the next reset |
 | DET_CODE[4:0] | output | raw detector code, for test |
 | INTERVAL[15:0] | output | refresh interval in CLK cycles, saturating |
@@ -40,8 +43,8 @@ configurations).
 |---|---|---|
 | Clock | 50 MHz | |
 | Command and data setup, hold at CLK rising | 10 ns, 10 ns as driven by the benches | commands change at the falling edge |
-| CLK to Q valid, read | 4.96 ns (limit 6 ns) | ss, 1.62 V, -40 C, access bench, extracted array and columns |
-| CLK high after a write | at least 9 ns | WBL is back at 0 V 8.72 ns after the edge at ss (access bench) |
+| CLK to Q valid, read | 5.61 ns (limit 6 ns) | ss, 1.62 V, -40 C, a word of sixteen 1s after 0000, the last Q pin at VDD/2, each Q pin loaded by a kit inv_1 and 10 fF; access bench, extracted array, columns and kit cells, design run |
+| CLK high after a write | at least 10 ns | WBL is back at 0 V 9.71 ns after the edge at ss (access bench, design run) |
 | Reset release to CAL_DONE | 91 cycles (limit 100) | every corner, macro bench, and the logic bench for every flip point |
 | One refresh sweep | 16 cycles | one REF a word |
 
@@ -226,8 +229,9 @@ cells whose read device is 2.0 to 2.8 sigma hard lose their 1 below the 90 mV li
 43.4 us. The table gives an fs die calibrated cold (code 23) 46.8 us, so in the model that cell
 ends the interval with less than 90 mV, although the macro model still reads every bit right. On
 transistors the same cell (a copy of the margin deck with that cell's two threshold shifts, held
-46.8 us at fs, 1.62 V, 105 C, array and columns extracted, a design run) read with 116.0 mV of
-margin, and 105.9 mV on a second read, so the model is pessimistic there. No CI row shifts a read
+46.8 us at fs, 1.62 V, 105 C, array, columns and kit cells extracted, a design run on this netlist)
+read with 130.9 mV of margin, and 119.7 mV on a second read, so the model is pessimistic there. The
+model's figures of this paragraph come from `make retention` on the netlist of commit dbe97c0. No CI row shifts a read
 device yet, so the case stands in signoff/pending.
 
 | Process | Worst cell at 1.62 V | Worst cell at 1.98 V | Median at 1.62 V |
@@ -262,10 +266,10 @@ configurations).
 | Bit errors, checkerboard and inverse, calibrated refresh (function_typical, bit_errors) | 0 at every corner | 0 at tt, ss, ff, sf and fs (codes 16, 17, 16, 14, 18; intervals 1849, 1906, 1849, 1849, 1965 cycles) | macro, every corner | extracted array and columns, rest schematic |
 | Bit errors, calibrated at -40 C, held and read at 105 C (bit_errors_cold_calibration) | 0 at ff | 0 (cold code 20, interval 41.76 us, hot code 16, sense margin 153.38 mV) | coldcal, ff | extracted array and columns |
 | Sense margin at the end of the calibrated interval (sense_margin) | at least 50 mV at ff | 153.35 mV; 171.20 at tt, 177.59 at ss, 173.72 at sf, 143.04 mV at fs | macro, ff | extracted array and columns |
-| Read access, CLK pin to Q pin (read_access) | at most 6 ns at ss | 4.96 ns | access, ss | extracted array and columns |
+| Read access, CLK pin to Q pin (read_access) | at most 6 ns at ss | 5.61 ns, each Q pin loaded by a kit inv_1 and 10 fF | access, ss, design run | extracted array, columns and kit cells |
 | Calibration cycles after reset release (calibration_cycles) | at most 100 | 91 at every corner | macro, every corner | transistors with cal_ctrl in Icarus |
-| Refresh sweep energy (refresh_energy) | at most 100 pJ at tt | 99.94 pJ | power, tt | extracted array and columns |
-| Idle current, detector off, CLK stopped (idle_current) | at most 0.25 uA at tt | 0.035 uA | power, tt | extracted array and columns |
+| Refresh sweep energy (refresh_energy) | at most 100 pJ at tt | 98.44 pJ for all 1s (checkerboard 96.83, inverse 96.67, all 0s 79.54 pJ), each Q pin loaded by a kit inv_1 and 10 fF | power, tt, design run | extracted array, columns and kit cells |
+| Idle current, detector off, CLK stopped (idle_current) | at most 0.25 uA at tt | 0.039 uA | power, tt, design run | extracted array, columns and kit cells |
 | Detector code at 27 C, ss / tt / ff (detector_code_*) | 1 to 30, at least 1 LSB apart | 15 / 16 / 17, 1 LSB apart | detector | schematic |
 | Raw code spread, 40 mismatch samples (detector_mismatch_*) | at most 1 LSB | 0 LSB, every sample reads 16 | detector, tt, 40 samples | schematic |
 | Bias start-up to 1% of I0 (bias_startup) | at most 240 ns | 79.7 (ff) to 207.6 ns (ss) | startup, every corner | schematic |
@@ -286,14 +290,14 @@ The project adds its own rows, each a limit that the rows above rest on.
 | Worst fresh 0 margin through a refresh and a read (cold_zero_margin) | at least 90 mV at ss and sf | 177.3 mV at ss, 170.6 mV at sf | read_swing, ss and sf | extracted array and columns |
 | Sense latch offset sigma, 40 samples (sense_offset_sigma) | at most 10 mV at ff | 7.89 mV | sense_offset, ff | extracted column |
 | Worst of 256 model cells over the longest interval the table gives the process (model_hold_ratio) | at least 1 at tt, 105 C | 5.89 (238.6 us over 40.5 us) | model, tt, 105 C | model, parameters from extracted blocks |
-| gc_array: DRC, LVS, far read ratio | 0, match, at least 2 | 0, match, 11.2 (sf) to 56.6 (fs) | signoff/gc_array.toml, every corner | extracted |
-| sense_column: DRC, LVS, SAE to Q at 50 mV | 0, match, at most 1.5 ns | 0, match, 0.54 (ff) to 0.90 ns (fs) | signoff/sense_column.toml, every corner | extracted |
+| gc_array: DRC, LVS, far read ratio | 0, match, at least 2 | 0, match, 11.2 (sf) to 56.9 (fs) | signoff/gc_array.toml, every corner, run on this netlist outside CI | extracted |
+| sense_column: DRC, LVS, SAE to Q at 50 mV | 0, match, at most 1.5 ns | 0, match, 0.43 (ff) to 0.71 ns (fs) | signoff/sense_column.toml, every corner, run on this netlist outside CI | extracted |
 
 Four planted faults are run by signoff on copies of the project, and each must turn a passing row
 into a failing one: the replica comparator's inputs swapped (read_margin_leaky_cell), a missing RBL
 via in the array's layout (gc_array LVS), the search dropping its last trial's answer (logic_bench)
-and the replica's trip divider swapped, which moves the model's read map and so its worst cell
-(model_hold_ratio).
+and the replica's trip divider swapped, which fires SAE before the 1s have swung their usual amount
+(read_margin_leaky_cell).
 
 ## Area
 
@@ -302,23 +306,24 @@ are signoff's layout figures. Nothing else is drawn, so the other blocks are est
 netlists by `python3 tools/area_estimate.py --drawn gc_array=1090.6 --drawn sense_column=157.9`:
 each kit standard cell at its LEF size, and each other device at a footprint of (W + 0.6 um) by (L +
 1.0 um), or its body for a resistor, times a wiring factor taken from the two drawn blocks, 1.21 for
-the dense array and 3.23 for the sense column. The two factors give the low and high estimates. The
+the dense array and 4.17 for the sense column. The two factors give the low and high estimates. The
 1 pF VREF decoupling capacitor (500 um2 of MIM) can sit over the array and is counted apart.
 
 | Block | Area (um2) | Source |
 |---|---|---|
 | gc_array, 16 x 16 cells and the replica column | 1,091 | drawn (24.165 x 45.130 um) |
 | sense columns, 16 | 2,526 | drawn, 157.9 each |
-| write drivers, 16 | 340 to 640 | estimate |
-| wl_driver (decoder, RWL and WWL drivers, read source) | 540 to 1,290 | estimate |
-| ctrl_timing and replica_sense | 400 to 540 | estimate |
+| write drivers, 16 | 290 to 720 | estimate |
+| wl_driver (decoder, RWL and WWL drivers, read source) | 540 to 1,640 | estimate |
+| ctrl_timing and replica_sense | 400 to 610 | estimate |
 | VREF decoupling, 1 pF MIM | 500 | plate area, can sit over the array |
-| memory core (mem_core) | 5,400 to 6,590 | sum of the above |
-| detector (det_bias, det_follower, idac5, det_loop) | 9,080 to 24,160 | estimate, of which det_bias 5,260 to 14,030 |
-| pin buffers of the analog top | 210 | kit cells |
-| analog top (rasp_keeper.sp) | 14,700 to 31,000 | sum |
+| memory core (mem_core) | 5,340 to 7,100 | sum of the above |
+| detector (det_bias, det_follower, idac5, det_loop) | 9,080 to 31,240 | estimate, of which det_bias 5,260 to 18,150 |
+| read data latches (out_latch), 16 | 290 to 1,010 | estimate |
+| pin buffers, clock gate and read flag of the analog top | 178 | kit cells |
+| analog top (rasp_keeper.sp) | 14,900 to 39,500 | sum |
 | calibration logic, routed | 4,723 core (8,100 die) | flow, sky130hd, 221 cells |
-| whole macro | 19,400 to 35,700 | analog top and the logic's core |
+| whole macro | 19,600 to 44,200 | analog top and the logic's core |
 
 The detector is the largest block, because matching needs area: its devices take about 4,000 um2 of
 gate and resistor body (doc/detector.md), and the beta multiplier's core pair alone is 1,440 um2.
@@ -365,7 +370,7 @@ and the SR data latch.
 - The whole-macro bench took 37 to 43 minutes a corner in the CI run of commit b0441ed against the
   20 minutes planned, and the whole CI run 52.6 minutes and about 265 CPU minutes against 35 and 200.
 - At fs, 1.62 V, 105 C the model's worst cell of 256 ends the interval of an fs die calibrated cold
-  with less than the 90 mV limit. A design run on transistors gives it 105.9 mV, but no CI row
+  with less than the 90 mV limit. A design run on transistors gives it 119.7 mV, but no CI row
   shifts a read device.
 - The array model was compared with the transistors at tt, 105 C only, and it has no WBL disturb
   and no column-to-column variation of the read path.

@@ -71,14 +71,15 @@ rails.
 ![sense_column](sense_column.png)
 
 The sense column is 7.32 um wide, six bitcell pitches, so sixteen columns stand in six tiers under
-the array, each tier taking every sixth bitline. The width is set by the StrongARM's 3 um devices
-(the input pair and the cross-coupled pair, sized for offset in doc/notes/sense-offset.md). The
+the array, each tier taking every sixth bitline. The width is set by the StrongARM's input pair,
+two 1.5 um fingers a device, and its 2 um cross-coupled nfets (sized for offset in
+doc/notes/sense-offset.md and doc/notes/kit-cell-parasitics.md). The
 latch is mirrored about its centre line: the bitline half (X_ZERO, OUT_ZERO) on the left and the
 reference half on the right. From the bottom up:
 
 | Band | Contents |
 |---|---|
-| SR latch | the two kit nand2_1 cells between the VSS and VDD rails (metal1, full width), Xset flipped so that each B input is on the outer side, with well and substrate taps beside them |
+| SR latch | the two kit nand2_1 cells between the VSS and VDD rails (metal1, full width), Xset flipped so that each B input is on the outer side, with well and substrate taps beside them; Q and QB leave on metal1 pins |
 | pfets | reset pfets of X and OUT, and the cross-coupled pfets, all sources on the VDD rail |
 | gate band | SAE bars for the reset gates and the tail, the OUT gate columns, and the cross-coupling on metal2 |
 | nfets | cross-coupled nfets above their pfets, the tail beside them |
@@ -184,21 +185,24 @@ flips on each of the last four, and the row is the longest time from SAE to Q at
 Q right. The read access at ss is budgeted at 5 ns against the specification's 6 ns: input and
 timing 0.6, decode and RWL 1.2, bitline 2.2, latch 0.5 and output 0.5 ns. With every other part
 on its budget the latch may take 1.5 ns, which is the row's bound. Its own share of 0.5 ns is
-missed at every corner. With the RWL read source, the present column and the one-stage WBL drivers
-the whole read access at ss is 4.96 ns (access bench, CI run of commit 78caf66), within this
-5 ns budget. A second pass at 20 mV is a stretch row.
+missed at every corner but ff. With the kit cells extracted the whole read access at ss is
+5.61 ns (access bench, a word of sixteen 1s, design run, doc/runs.md), over this 5 ns budget and
+within the specification's 6 ns. A second pass at 20 mV is a stretch row.
 
 | Corner | SAE to Q at 50 mV (row, at most 1.5 ns) | Wrong reads at 20 mV (stretch, 0) | SAE to Q at 20 mV |
 |---|---|---|---|
-| tt | 0.65 ns | 0 | 0.76 ns |
-| ss | 0.86 ns | 0 | 1.03 ns |
-| ff | 0.54 ns | 0 | 0.61 ns |
-| sf | 0.73 ns | 0 | 0.91 ns |
-| fs | 0.90 ns | 0 | 1.04 ns |
+| tt | 0.50 ns | 0 | 0.57 ns |
+| ss | 0.67 ns | 0 | 0.77 ns |
+| ff | 0.43 ns | 0 | 0.47 ns |
+| sf | 0.57 ns | 0 | 0.66 ns |
+| fs | 0.71 ns | 0 | 0.80 ns |
+
+These come from `signoff run signoff/sense_column.toml` on this netlist (SIGNOFF PASS), outside CI.
 
 Before the nfet hold and the B inputs, ss and ff read two of the five 20 mV reads wrong
-(doc/notes/sense-latch-history.md). With `--schematic` the same bench gives 0.48 ns at tt and
-0.62 ns at ss for 50 mV, with every 20 mV read right, so the layout adds about 0.2 ns.
+(doc/notes/sense-latch-history.md). With `--schematic` the same bench gave 0.48 ns at tt and
+0.62 ns at ss for 50 mV on the earlier column with 3/0.4 cross-coupled devices, with every 20 mV
+read right, so its layout added about 0.2 ns.
 
 ## Not done
 

@@ -119,8 +119,9 @@ Each D bit is held by an eight-transistor latch (a transmission gate, an inverte
 inverter back) that is transparent while WCLK is low. ctrl_timing makes WCLK_N with a nand2 of
 CLK and the WE pin, held by a kit dlxtn while CLK is low, and WCLK with an inverter after it. CLK
 therefore reaches the latches only in write cycles, and reads and refreshes leave them still.
-The latches close on WCLK_N, one gate after CLK, because the access bench changes D 1 ns after
-the edge (doc/notes/write-latch-hold.md).
+The latches close on WCLK_N, one gate after CLK (doc/notes/write-latch-hold.md). With the kit
+cells extracted they are still open 1 ns after the edge at ss, so D must hold for the 10 ns that
+the datasheet asks, and the benches change it at the falling edge.
 
 The window is timed by two inverters that each rise through a 0.42/4.5 pfet, with a small
 inverter after each. Because they are pfets like the write device, the window is longest where
@@ -143,33 +144,36 @@ cycles make one sweep.
 ## Timing
 
 From the rising clock edge at the macro's CLK pin (VDD/2) to the event, from
-`signoff sim signoff/rasp_keeper.toml access --corner ss` on benches/access.sp, which drives the
-analog top rasp_keeper through kit buffers, so the input buffers and the clock gate are in the
-path. The array and the sense columns are extracted (build/layout/), the rest is schematic.
+`signoff sim signoff/rasp_keeper.toml access --corner ss -j 1` on benches/access.sp, a design run on
+this netlist. The bench drives the analog top rasp_keeper through kit buffers on the SoC's own
+supply, so the input buffers, the clock gate and the read data latches are in the path, and each Q
+pin drives a kit inv_1 and 10 fF. The array and the sense columns are extracted (build/layout/), the
+kit cells are extracted from the kit's layouts, and the rest is schematic. A read is timed at the
+last of the Q pins that change to cross VDD/2.
 
 | Event | ss, 1.62 V, -40 C |
 |---|---|
-| Q valid after a read of a 0 (VDD/2 at the Q pin) | 4.86 ns |
-| Q valid after a read of a 1 | 4.96 ns |
-| SAE in a refresh | 3.58 ns |
-| WWL back at VDD after a write | 8.27 ns |
-| WBL back to 0 V after a write (10% of VDD) | 8.72 ns |
-| WWL back at VDD after a refresh | 11.01 ns |
-| WBL back to 0 V after a refresh | 11.51 ns |
+| Q valid, 0000 read after AAAA | 4.94 ns |
+| Q valid, FFFF read after 0000 (read_access) | 5.61 ns |
+| Q valid, AAAA read after FFFF | 5.19 ns |
+| Q valid, FFFF read after AAAA | 5.60 ns |
+| Q valid, 5555 read after FFFF | 5.30 ns |
+| Q valid, AAAA read after 5555 | 5.21 ns |
+| in the FFFF read after AAAA: memory clock, GO_READ, RWL_EN | 0.72, 1.52, 1.81 ns |
+| in the same read: SWUNG, SAE | 3.90, 4.42 ns |
+| SAE in a refresh | 4.39 ns |
+| WWL back at VDD after a write | 9.01 ns |
+| WBL back to 0 V after a write (10% of VDD) | 9.71 ns |
+| WWL back at VDD after a refresh | 12.55 ns |
+| WBL back to 0 V after a refresh | 13.79 ns |
 
-These come from the CI run of commit 78caf66 (doc/runs.md).
-With the eight dlygate4sd3 the CI run of commit cfaf6f1 read 4.65, 4.40, 3.38, 4.35, 4.90, 7.03
-and 7.52 ns. The window is now longer at ss, which moves the end of every write and refresh
-there by 3.7 to 3.9 ns and lowers a written 0.
-
-In the same access run a fresh 1 swung 803 mV by SAE and a fresh 0 none, which left
-the 0 198.1 mV of margin. Before the RWL read source (doc/notes/read-source-resistor.md) a
-boosted 1 fell about 1 V/ns when cold and swung 1.2 V by SAE, and the 0 kept 136.3 mV in the CI
-run of commit cfaf6f1.
+A word of sixteen 1s reads last, because the sixteen read currents and the replica's hold the shared
+read source up, so the replica bitline reaches its trip level later. In the read of 5555 a fresh 1
+swung 689 mV by SAE and a fresh 0 none, which left the 0 198.2 mV of margin.
 
 The D latches reopen when CLK falls, so CLK must stay high until WBL has returned after a write,
-8.8 ns at ss. A 50% duty cycle at 50 MHz gives that. A refresh at ss ends after the falling
-edge, which is harmless because its address, its command and its data (Q) are all held inside
+9.7 ns at ss. A 50% duty cycle at 50 MHz gives that. A refresh at ss ends after the falling
+edge, which is harmless because its address, its command and its data are all held inside
 mem_core until the next rising edge. A read whose replica has not crossed its trip level by the
 falling edge is sensed at that edge.
 
@@ -272,44 +276,43 @@ a little, which the margin after 300 us above shows.
 
 ## Power
 
-From `signoff sim signoff/rasp_keeper.toml power --corner tt --samples 0 -j 1` (array and columns
-extracted, the rest schematic), one refresh sweep of all 1s takes 99.21 pJ against the
-specification's 100 pJ, and the idle current with the detector off and CLK stopped is 0.035 uA
-against 0.25 uA (design run on the netlist of doc/notes/refresh-energy-trim.md). The CI run of
-commit 78caf66, which adds the sense column's nfet hold, read 99.94 pJ and 0.035 uA.
+From `signoff sim signoff/rasp_keeper.toml power --corner tt -j 1` (a design run on this netlist:
+array and columns extracted, every kit cell extracted from the kit's layout, the rest schematic),
+one refresh sweep takes 98.44 pJ with all 1s stored, 96.83 pJ with the checkerboard, 96.67 pJ with
+its inverse and 79.54 pJ with all 0s, against the specification's 100 pJ. The bench drives every
+pin through a kit buffer on the SoC's own supply, loads each Q pin with a kit inv_1 and 10 fF, and
+takes VDD and VREF energy over the sixteen REF cycles of each sweep. The idle current with the
+detector off and CLK stopped is 0.039 uA against 0.25 uA.
 
-A copy of the bench with a 0 V source in the supply of each part splits the sweep as below. Most
-of it is the charge of lines that every refresh must swing: the StrongARM's own nodes, sixteen
-WBLs, SAE and PRE_N across sixteen columns, and the RBLs of the 1s.
+A copy of the bench with a 0 V source in the supply of each part splits the sweep as below (the
+same netlist and corner; its sums, 98.65 pJ for all 1s and 96.95 pJ for the checkerboard, differ
+from the bench's own by the 0 V sources' share of the wiring). Most of it is the charge of lines
+that every refresh must swing: the StrongARM's own nodes, sixteen WBLs, SAE and PRE_N across
+sixteen columns, and the RBLs of the 1s. Q keeps the last word read, so a refresh of alternating
+words moves only the sense columns' own data latches.
 
-| Part | pJ a sweep |
-|---|---|
-| sense columns (StrongARM 42.2, RBL precharge 2.9, data latch 0.7) | 45.8 |
-| WBL drivers, write-back of sixteen 1s | 10.9 |
-| SAE buffer | 7.4 |
-| replica comparator, divider and RBL_REP precharge | 4.7 |
-| PRE_N buffer | 4.3 |
-| window, timer and WBL delay | 4.3 |
-| WBL enables and WBL_REP | 4.1 |
-| registers and command flops | 4.0 |
-| clock gate, write clock and pin buffers | 3.7 |
-| WWL drivers and write predecode | 3.2 |
-| read sequence | 2.8 |
-| RWL drivers | 2.2 |
-| read predecode and address decode | 1.7 |
+| Part | All 1s, pJ a sweep | Checkerboard |
+|---|---|---|
+| sense columns (StrongARM 32.6, RBL precharge 1.7, data latch 0.2; checkerboard 35.8, 0.7, 3.2) | 34.5 | 39.7 |
+| WBL drivers, write-back of sixteen 1s | 12.0 | 6.4 |
+| SAE buffer | 6.6 | 6.6 |
+| clock gate, write clock and pin buffers | 5.5 | 5.5 |
+| window, timer and WBL delay | 5.6 | 5.7 |
+| replica comparator, divider and RBL_REP precharge | 5.0 | 4.7 |
+| address and REF registers | 4.9 | 4.9 |
+| WBL enables and WBL_REP | 4.7 | 4.4 |
+| read sequence | 4.3 | 4.2 |
+| RWL drivers | 4.0 | 3.7 |
+| command gates and flops | 3.3 | 3.3 |
+| address decode and predecode | 3.2 | 3.2 |
+| PRE_N buffer | 2.3 | 2.3 |
+| WWL drivers and write predecode | 2.2 | 1.7 |
+| read flag of the Q latches | 0.7 | 0.7 |
 
-The sweep came down from 107.95 pJ (commit deefb76) with these changes:
-
-- Each WBL is driven by one o22ai stage on active-low enables instead of an a22o, whose inner
-  node switched with every write-back.
-- The RWL pull-downs are 3 um instead of 6 um, so a read switches half the gate.
-- The replica comparator's second stage runs at half the current.
-- WBL_REP falls with the data WBLs, so the replica cell keeps the same write boost as the 1s it
-  times (doc/notes/replica-write-boost.md). SAE then fires earlier and the 1s swing less.
-
-The split before and after each change, the other checks, and what was tried and not kept are in
-doc/notes/refresh-energy-trim.md.
-
+The sweep came down from 120.72 pJ (checkerboard) once the kit cells were extracted, with the Q
+pins held between reads, a smaller StrongARM and precharge, QB to the write drivers and the SAE and
+PRE_N wire counted once (doc/notes/kit-cell-parasitics.md). On the kit's plain cell netlists it
+had come down from 107.95 pJ (commit deefb76) to 99.94 pJ for all 1s (doc/notes/refresh-energy-trim.md).
 Earlier, the sweep was 77.3 pJ with the first sense latch and 128.0 pJ with the enlarged one,
 which charges about 40 fF of its own nodes a decision (doc/notes/sense-offset.md). The write-only
 data clock, the RWL read source and the trimmed periphery then brought it to 107.95 pJ
@@ -326,9 +329,11 @@ doc/notes/periphery-trim.md).
 | RWL read source | res_high_po 1.41/17.6, about 4.3 kOhm | throttles boosted 1s when cold, leaves leaky 1s when hot (doc/notes/read-source-resistor.md) |
 | WWL pull-down (two in series) | 2/0.15 | 16 write gates and wire |
 | StrongARM input pair | 3/0.5 | 1.5 um2 each |
-| StrongARM cross-coupled pairs | 3/0.4 | 1.2 um2 each; with the input pair, offset sigma 9 mV |
+| StrongARM cross-coupled nfets | 2/0.3 | 0.6 um2 each; with the input pair, offset sigma 6.86 mV at ff (40 samples, extracted column, design run) |
+| StrongARM cross-coupled pfets | 1/0.3 | conduct only once the nfets have decided |
 | StrongARM tail | 1/0.3 | weak, so the input pair integrates before regeneration |
-| RBL precharge, reference sample | 1/0.15 | |
+| RBL precharge, reference sample | 0.42/0.15 | PRE_N switches in every column every cycle, and RBL still recovers within the cycle at ss |
+| read data latch and Q pin driver (out_latch, in the analog top) | 0.42/0.15 transmission gate and keeper, 2/0.15 and 1.3/0.15 driver | the output stage of a kit buf_2, for one kit gate and 10 fF of wire |
 | VREF decoupling | 20 x 25 MIM, 1 pF | 16 latches firing together |
 | column reference hold | nfet_01v8 gate 2.0/1.0, about 16 fF | close to the RBL capacitance, and it follows no capacitor corner |
 | replica comparator pair | 1/0.3 nfet, 0.42/0.5 tail | fast enough at ss; on only while RWL_EN is high |
@@ -337,17 +342,19 @@ doc/notes/periphery-trim.md).
 | replica comparator mirror and second stage | pfet_01v8_lvt three 1/0.35 fingers a side, 3/0.35 | headroom at ss and sf (doc/notes/replica-comparator-headroom.md, doc/notes/replica-comparator-sf.md) |
 
 In the schematic the wire loads are estimated capacitors: 10 fF on each RBL, WBL and the
-replica bitlines, 12 fF on each RWL and WWL, 20 fF on SAE and PRE_N, 16 fF on each WBL enable,
+replica bitlines, 12 fF on each RWL and WWL, 4 fF on SAE and PRE_N from ctrl_timing to the first
+column (each sense column carries its own share of the two lines), 16 fF on each WBL enable,
 WCLK and WCLK_N, and 0.5 to 1 fF on the latch nodes. The array and the sense columns are drawn
 (doc/layout.md), and every bench that reads the memory simulates them as extracted.
 
 ## Simulation
 
-mem_core has 1,785 transistors: 544 in the array and its replica column, 22 in each sense
-column (the reference hold is now an nfet gate), 18 in each write driver, 224 in wl_driver, 356
-in ctrl_timing and 21 in replica_sense. It had 1,761 before the energy changes and the nfet hold,
-1,925 before the periphery was trimmed and 2,016 with the kit dlxtn data latches. That is
-still above the 1,500 we aimed at.
+mem_core has 1,759 transistors: 544 in the array and its replica column, 22 in each sense
+column, 16 in each write driver (which takes the column's QB), 232 in wl_driver, 354 in
+ctrl_timing and 21 in replica_sense. The analog top has 2,634 with the detector's 517, the
+sixteen read data latches of 10 each and the pin buffers. mem_core had 1,785 before its write
+drivers took QB, 1,761 before the energy changes and the nfet hold, 1,925 before the periphery
+was trimmed and 2,016 with the kit dlxtn data latches. That is still above the 1,500 we aimed at.
 
 The whole-macro bench at tt (`signoff sim signoff/rasp_keeper.toml macro --corner tt`, array and
 columns extracted, detector at 517 transistors) took 33.4 minutes on one core of a busy machine

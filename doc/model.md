@@ -123,9 +123,14 @@ The row model_hold_ratio asks that the worst of the 256 model cells (seed 1) at 
 its data for the longest interval that the table gives any code this process reads in the detector
 study, at any temperature. The planted fault tests/faults/replica_trip_divider_swapped.patch swaps
 the replica's trip divider, so the replica trips at VDD - 50 mV instead of VDD - 150 mV and SAE
-fires before the 1s have swung their usual amount. On a copy with the patch the same command gave
-a worst cell of 36.8 us and a hold ratio of 0.909, so the row fails, while model_retention stayed
-met (model 311.2 us, transistors 309.4 us, 0.59%), because the model follows the circuit.
+fires before the 1s have swung their usual amount. On the netlist of commit b0441ed, with the kit
+cells from the kit's plain netlists, a copy with the patch gave a worst cell of 36.8 us and a hold
+ratio of 0.909. With the kit cells extracted the slower path from SWUNG to SAE lets the 1s swing
+longer after the early trip, and on this netlist the copy gave a worst cell of 79.4 us, a hold ratio
+of 1.96 and model_retention still met (model 305.8 us, transistors 303.7 us, 0.69%), because the
+model follows the circuit. The fault is therefore caught by read_margin_leaky_cell, whose leaky 1 at
+fs it reads with 66.6 mV against 90 mV (172.9 mV without it), design runs of `signoff sim` on copies
+of this netlist.
 
 ## Retention distributions
 
@@ -158,9 +163,10 @@ model_hold_ratio would read about 0.93. At the codes that an fs die reads hot (1
 39.3 us) it holds. A transistor read of the worst such cell (write device 10.5 mV easier, read
 device 45.4 mV harder, in column 0 of the margin deck, held 39.4 us, `benches/margin.sp` with those
 shifts) kept 118 mV, where the model gives about 93 mV at 39.4 us, so the model is pessimistic
-there. The same copy of the deck held for 46.8 us (fs, 1.62 V, 105 C, array and columns extracted,
-51 s) read that 1 with 116.0 mV of margin, and 105.9 mV on the second read back to back, so the
-cell clears the limit on transistors at the table's longest fs interval. The margin bench of the
+there. The same copy of the deck held for 46.8 us (fs, 1.62 V, 105 C, array, columns and kit cells
+extracted, on the present netlist) read that 1 with 130.9 mV of margin, and 119.7 mV on the second
+read back to back, so the cell clears the limit on transistors at the table's longest fs interval.
+The model's figures here come from `make retention` on the netlist of commit dbe97c0. The margin bench of the
 sign-off never shifts a read device, so no CI row covers this case yet, and it stands in
 signoff/pending.
 

@@ -6,6 +6,28 @@ every row at its corners; its figures are in the README and at the end of this p
 
 ## Design runs
 
+### Netlist with the kit cells extracted
+
+Made on the netlist of the refresh-energy and read-access fixes (doc/notes/kit-cell-parasitics.md),
+each with `signoff sim signoff/rasp_keeper.toml BENCH --corner C -j 1` and samples 0 unless it says
+otherwise, the array and the sense columns extracted and every kit standard cell extracted from the
+kit's layout (tools/kit_cells.py). Up to eight ran at once on 8 cores.
+
+| Run | Corner | Figures | Source | Time |
+|---|---|---|---|---|
+| power | tt, 1.8 V, 27 C | sweep of all 1s 98.44 pJ, checkerboard 96.83, inverse 96.67, all 0s 79.54 pJ, each Q pin loaded by a kit inv_1 and 10 fF; idle 0.039 uA; no refresh lost its word | extracted | 35 minutes |
+| a copy of the power deck with a 0 V source in each part's supply | tt | the split in doc/memory.md (Power) | extracted | about 40 minutes |
+| access | ss, 1.62 V, -40 C | read access 5.61 ns (FFFF after 0000); 0000 4.94, AAAA after FFFF 5.19, FFFF after AAAA 5.60, 5555 5.30, AAAA after 5555 5.21 ns; no wrong read; WBL back 9.71 ns after a write, 13.79 ns after a refresh | extracted | about 10 minutes |
+| margin | fs, 1.62 V, 105 C | read_margin_leaky_cell 172.86 mV (first read 186.22 mV) | extracted | about 3 minutes |
+| margin | ff, 1.98 V, 105 C | 181.58 mV | extracted | about 3 minutes |
+| read_swing | ss; sf | worst fresh 0 margin 177.03 mV; 171.04 mV | extracted | about 4 minutes each |
+| sense_offset, 40 samples, seed 1 | ff | sigma 6.86 mV, from -9.99 to 15.39 mV | extracted column | about 11 minutes |
+| model | tt, 105 C | model 270.78 us, transistors 271.37 us, error 0.22%; worst of 256 cells 235.42 us, hold ratio 5.81 over 40.5 us | model against extracted blocks | 11.5 minutes |
+| the same on a copy with tests/faults/replica_trip_divider_swapped.patch | tt, 105 C | worst cell 79.38 us, hold ratio 1.96, model 305.81 us against transistors 303.71 us; the row is met | model against extracted blocks | 11.4 minutes |
+| margin on the same copy | fs; ff | 66.57 mV, so read_margin_leaky_cell fails; 171.15 mV | extracted | about 3 minutes each |
+| a copy of the margin deck at fs with the write device of row 5, column 0 10.47 mV easier and its read device 45.42 mV harder, held 46.8 us (the fs tail of signoff/pending) | fs, 1.62 V, 105 C | the 1 read with 130.9 mV, then 119.7 mV back to back; worst 0 187.8 mV | extracted | about 3 minutes |
+| `signoff run signoff/sense_column.toml`, `signoff run signoff/gc_array.toml` | every corner | SIGNOFF PASS both; SAE to Q at 50 mV 0.43 (ff) to 0.71 ns (fs); far read ratio 11.25 (sf) to 56.92 (fs) | extracted | a few minutes each |
+
 ### Model, logic and flow
 
 These were made on the netlist of commit 0123630 with the model, the logic benches and the flow

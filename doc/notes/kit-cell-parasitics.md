@@ -56,10 +56,36 @@ was mended there:
 | and SAE and PRE_N wire of 4 fF | 99.24 pJ | 100.18 pJ | 81.97 pJ |
 | and buf_1 on PRE_N, nand2_1 refresh enable | 98.20 pJ | 99.45 pJ | 80.94 pJ |
 | and SAE back on an inv_4 | 96.77 pJ | 97.88 pJ | 79.54 pJ |
-| and the replica precharge back at 1 um, with the dfrtp_1, and2_1, and3_1 and dlclkp_1 of before (the design as it is) | 96.16 pJ | 97.97 pJ | 78.73 pJ |
+| and the replica precharge back at 1 um (the design as it is) | 96.83 pJ | 98.44 pJ | 79.54 pJ |
 
 Tried and not kept: the StrongARM without its X reset pfets moved the extracted offset mean to
 -13.8 mV and made it depend on the idle time by 17 mV; a replica comparator tail of 0.42/1.0 saved
 about 1 pJ but slowed SWUNG by 0.12 ns, which lets the 1s swing longer and hides the replica
-divider fault; a 0.42 um replica precharge pfet took 12 mV from the fs tail's margin (a copy of
-the margin deck at fs with the worst cell of signoff/pending's fs tail).
+divider fault; a 0.42 um replica precharge pfet saved 0.07 pJ but took 12 mV from the fs tail's
+margin below.
+
+## Fix: read access
+
+With the kit cells extracted the clock reached RWL_EN 2.14 ns after the CLK pin at ss, and GO_READ's
+dfrtp_1 alone took 0.93 ns to drive its five gates. The read path now has a dfrtp_2 for GO_READ, an
+and2_2 for RWL_EN, and3_2 read predecoders and a dlclkp_2 clock gate. The Q pins are driven by the
+out_latch, a buf_2 output stage, and the sense latch no longer drives a write-driver inverter.
+
+| Step (design runs, access at ss, kit cells extracted) | read_access |
+|---|---|
+| before (commit 7b034e6) | 6.30 ns |
+| Q held, StrongARM resized | 6.22 ns |
+| and larger cells on the read path (dfrtp_2, and2_2, and3_2, dlclkp_2, SAE on an inv_8) | 5.51 ns |
+| and QB to the write driver, 0.42 um precharge pfets in the columns and the replica | 5.39 ns |
+| and SAE and PRE_N wire of 4 fF | 5.28 ns |
+| and buf_1 on PRE_N, nand2_1 refresh enable, SAE on an inv_4 | 5.54 ns |
+| and the replica precharge back at 1 um (the design as it is) | 5.61 ns |
+
+SAE on an inv_8 read 0.26 ns sooner but cost 1.4 pJ a sweep, and it fires SAE earlier after the
+replica trips, so the 1s swing less. The fs tail case of signoff/pending (a copy of the margin deck
+at fs, 1.62 V, 105 C, the write device of row 5, column 0 10.47 mV easier and its read device 45.42
+mV harder, held 46.8 us) read its 1 with 118.7 mV on the second read on commit 7b034e6, and with
+91.2 mV with the inv_8, the 0.42 um replica precharge and 4 fF on SAE together. Each put back alone
+gave 97.4 mV (the four read-speed cells and the inv_8 back to their earlier sizes), 103.6 mV (the
+replica precharge at 1 um) and 95.0 mV (20 fF on SAE and PRE_N). With SAE on an inv_4 and the
+replica precharge at 1 um, as the design is now, it reads 130.9 mV and 119.7 mV.
