@@ -41,37 +41,34 @@ macro is in model/. The datasheet is doc/datasheet.md.
 The array with its replica column and the sixteen sense columns are drawn (doc/layout.md), and every
 bench that reads the memory simulates them as extracted (capacitance only). The rest is schematic
 with estimated wire loads and junction areas, and the kit's standard cells are extracted from the
-kit's layouts (`tools/kit_cells.py`). The read access, refresh energy and idle current rows are design
-runs of `signoff sim` on this netlist (doc/runs.md). Every other figure was measured by `signoff
-run` in one CI run on a clean clone of commit b0441ed, whose benches took the kit cells from the
-kit's plain netlists, without junction areas or wiring, and whose sense column and periphery came
-before the changes of doc/notes/kit-cell-parasitics.md. Each figure names the bench and corner that
+kit's layouts (`tools/kit_cells.py`). Every figure below was measured by `signoff run` in one CI
+run on a clean clone of commit 4e82296 (doc/runs.md). Each figure names the bench and corner that
 made it. Rows not met, and parts not built yet, are listed in `signoff/pending`.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| Bit errors, checkerboard and inverse, calibrated refresh | 0 at every corner | 0 at tt, ss, ff, sf and fs (codes 16, 17, 16, 14, 18; intervals 1849 to 1965 cycles) | macro, every corner, extracted |
-| Bit errors, calibrated at -40 C, held and read at 105 C | 0 at ff | 0 (cold code 20, interval 41.76 us, sense margin 153.4 mV; hot code 16) | coldcal, ff, extracted |
-| Sense margin at the end of the calibrated interval | at least 50 mV at ff | 153.4 mV; 171.2 mV at tt, 143.0 mV at fs, 177.6 mV at ss, 173.7 mV at sf | macro, ff, extracted |
-| Read access, CLK pin to Q pin, each Q pin loaded by a kit inv_1 and 10 fF | at most 6 ns at ss | 5.61 ns (a word of sixteen 1s read after 0000) | access, ss, extracted, design run |
+| Bit errors, checkerboard and inverse, calibrated refresh | 0 at every corner | 0 at tt, ss, ff, sf and fs (codes 16, 18, 16, 14, 18; intervals 1849 to 1965 cycles) | macro, every corner, extracted |
+| Bit errors, calibrated at -40 C, held and read at 105 C | 0 at ff | 0 (cold code 20, interval 41.76 us, sense margin 159.9 mV; hot code 16) | coldcal, ff, extracted |
+| Sense margin at the end of the calibrated interval | at least 50 mV at ff | 158.9 mV; 171.6 mV at tt, 150.7 mV at fs, 177.5 mV at ss, 173.0 mV at sf | macro, ff, extracted |
+| Read access, CLK pin to Q pin, each Q pin loaded by a kit inv_1 and 10 fF | at most 6 ns at ss | 5.61 ns (a word of sixteen 1s read after 0000) | access, ss, extracted |
 | Calibration, cycles after reset release | at most 100 | 91 at every corner | macro, extracted |
-| Refresh sweep energy, each Q pin loaded by a kit inv_1 and 10 fF | at most 100 pJ at tt | 98.44 pJ for all 1s (checkerboard 96.83, inverse 96.67, all 0s 79.54 pJ) | power, tt, extracted, design run |
-| Idle current, detector disabled, CLK stopped | at most 0.25 uA at tt | 0.039 uA | power, tt, extracted, design run |
+| Refresh sweep energy, each Q pin loaded by a kit inv_1 and 10 fF | at most 100 pJ at tt | 98.44 pJ for all 1s (checkerboard 96.83, inverse 96.67, all 0s 79.54 pJ) | power, tt, extracted |
+| Idle current, detector disabled, CLK stopped | at most 0.25 uA at tt | 0.039 uA | power, tt, extracted |
 | Detector code, ss / tt / ff at 27 C | 1 to 30, at least 1 LSB apart | 15 / 16 / 17 | detector, schematic |
 | Detector code spread over 40 mismatch samples | at most 1 LSB | 0 LSB, every sample reads 16 | detector, tt, 40 samples, schematic |
-| Bias start-up to 1% of I0 at code 16 | at most 240 ns | 79.7 to 207.6 ns | startup, every corner, schematic |
+| Bias start-up to 1% of I0 at code 16 | at most 240 ns | 79.7 to 207.4 ns | startup, every corner, schematic |
 | Loop one code below the flip, hold ratio | at least 0.9 | 0.99999 to 1 | loop, every corner, schematic |
 | Loop two codes above the flip, off ratio | at most 0.1 | 0.047 to 0.078 | loop, every corner, schematic |
 | Calibrated interval at 105 C, tt / ff (stretch, ratio 2) | none | 37.0 / 37.0 us, ratio 1 | detector, tt at 105 C and ff |
-| Model retention against transistors | within 20% | 0.24% (model 274.0 us, transistors 274.7 us, a 0 in both) | model, tt at 105 C, model against extracted array and columns |
+| Model retention against transistors | within 20% | 0.22% (model 270.8 us, transistors 271.4 us, a 0 in both) | model, tt at 105 C, model against extracted array and columns |
 | Calibration logic bench, reset test | 0 failures, 0 unknowns | 0 failures (265 flip points, 530 calibrations, 91 cycles each), 0 unknowns | logic, RTL and detector model in Icarus |
 | Calibration logic through the stock OpenROAD flow | no violation, no negative slack at slow and fast with a 5% derate | 0 violations; setup 12.93 / 14.90 ns, hold 0.363 / 0.117 ns (slow / fast) | flow, routed cal_ctrl with extracted parasitics |
-| Worst margin after the longest interval (52.1 us), 4.5 sigma leaky 1 and high 0 (project row) | at least 90 mV at fs and ff | 156.0 mV at fs, 173.0 mV at ff | margin, extracted |
-| Worst fresh 0 margin through a refresh and a read, cold (project row) | at least 90 mV at ss and sf | 177.3 mV at ss, 170.6 mV at sf | read_swing, extracted |
-| Sense latch offset sigma, 40 samples (project row) | at most 10 mV at ff | 7.89 mV | sense_offset, ff, extracted column |
-| Worst of 256 model cells over the longest interval the table gives the process (project row) | at least 1 at tt, 105 C | 5.89 (238.6 us over 40.5 us) | model, tt at 105 C, parameters from the extracted array and columns |
-| gc_array: DRC, LVS, far read ratio | 0, match, at least 2 | 0, match, 11.2 (sf) to 56.9 (fs) | signoff/gc_array.toml, run on this netlist outside CI |
-| sense_column: DRC, LVS, SAE to Q at 50 mV | 0, match, at most 1.5 ns | 0, match, 0.43 (ff) to 0.71 ns (fs); no wrong read at 20 mV (stretch) | signoff/sense_column.toml, run on this netlist outside CI |
+| Worst margin after the longest interval (52.1 us), 4.5 sigma leaky 1 and high 0 (project row) | at least 90 mV at fs and ff | 172.9 mV at fs, 181.6 mV at ff | margin, extracted |
+| Worst fresh 0 margin through a refresh and a read, cold (project row) | at least 90 mV at ss and sf | 177.0 mV at ss, 171.0 mV at sf | read_swing, extracted |
+| Sense latch offset sigma, 40 samples (project row) | at most 10 mV at ff | 6.86 mV | sense_offset, ff, extracted column |
+| Worst of 256 model cells over the longest interval the table gives the process (project row) | at least 1 at tt, 105 C | 5.81 (235.4 us over 40.5 us) | model, tt at 105 C, parameters from the extracted array and columns |
+| gc_array: DRC, LVS, far read ratio | 0, match, at least 2 | 0, match, 11.2 (sf) to 56.9 (fs) | signoff/gc_array.toml |
+| sense_column: DRC, LVS, SAE to Q at 50 mV | 0, match, at most 1.5 ns | 0, match, 0.43 (ff) to 0.71 ns (fs); no wrong read at 20 mV (stretch) | signoff/sense_column.toml |
 
 The stretch ratio (interval of a typical die over a fast one, both calibrated at 105 C) is 1:
 calibrated at 105 C, tt reads 15 and ff 16, and the table gives every code from 11 to 16 the sf
@@ -147,10 +144,11 @@ item that failed is listed in `signoff/pending`.
 `.ci/run` installs what the tests need (pytest and NumPy from PyPI, make and patch from Debian),
 checks that the machine image's tools are there (ngspice, Icarus, signoff, Magic, OpenROAD, Yosys,
 OpenSTA, the kit and OpenROAD-flow-scripts) and calls
-`make test`. The last CI run (commit b0441ed, on a clean clone with nothing beside it) took 52.6
-minutes on 8 cores and about 265 minutes of CPU, and ended in SIGNOFF PASS for all three
-configurations. Each whole-macro corner took 37 to 43 minutes there, against the 20 minutes
-planned, because the deck runs at `set xtrtol=2` (doc/notes/command-flop-flips.md). The CI run
+`make test`. The last CI run (commit 4e82296, on a clean clone with nothing beside it) took 54.3
+minutes on 8 cores and about 370 minutes of CPU (summed from the times of its run folders, not
+measured as a whole), and ended in SIGNOFF PASS for all three configurations. Each whole-macro
+corner took 44 to 48 minutes there, against the 20 minutes planned, because the deck runs at
+`set xtrtol=2` (doc/notes/command-flop-flips.md) and the kit cells are now extracted. The CI run
 misses its 35 minutes and 200 CPU minutes, so a 2-core machine would not finish within CI's 120
 minutes (doc/runs.md). Each run of a
 memory bench holds about 2.1 GB, so eight at once need about 17 GB of memory.

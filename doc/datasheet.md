@@ -16,10 +16,8 @@ simulated as extracted from the kit's layouts (see Area below).
 
 Every figure on this page names the run that made it and says whether it comes from the model, the
 schematic or the extracted layout. Unless a row says otherwise, the figures are from the CI run of
-commit b0441ed (`.ci/run` on a clean clone, 8 cores, 52.6 minutes, SIGNOFF PASS in all three
-configurations), whose benches took the kit cells from the kit's plain netlists and whose sense
-column and periphery came before the changes of doc/notes/kit-cell-parasitics.md. Rows marked as
-design runs are `signoff sim` runs on this netlist, with every kit cell extracted (doc/runs.md).
+commit 4e82296 (`.ci/run` on a clean clone, 8 cores, 54.3 minutes, SIGNOFF PASS in all three
+configurations).
 
 ## Ports
 
@@ -43,8 +41,8 @@ design runs are `signoff sim` runs on this netlist, with every kit cell extracte
 |---|---|---|
 | Clock | 50 MHz | |
 | Command and data setup, hold at CLK rising | 10 ns, 10 ns as driven by the benches | commands change at the falling edge |
-| CLK to Q valid, read | 5.61 ns (limit 6 ns) | ss, 1.62 V, -40 C, a word of sixteen 1s after 0000, the last Q pin at VDD/2, each Q pin loaded by a kit inv_1 and 10 fF; access bench, extracted array, columns and kit cells, design run |
-| CLK high after a write | at least 10 ns | WBL is back at 0 V 9.71 ns after the edge at ss (access bench, design run) |
+| CLK to Q valid, read | 5.61 ns (limit 6 ns) | ss, 1.62 V, -40 C, a word of sixteen 1s after 0000, the last Q pin at VDD/2, each Q pin loaded by a kit inv_1 and 10 fF; access bench, extracted array, columns and kit cells |
+| CLK high after a write | at least 10 ns | WBL is back at 0 V 9.71 ns after the edge at ss (access bench) |
 | Reset release to CAL_DONE | 91 cycles (limit 100) | every corner, macro bench, and the logic bench for every flip point |
 | One refresh sweep | 16 cycles | one REF a word |
 
@@ -215,8 +213,8 @@ so the table's blanket factor of 3.217 is conservative.
 The real-number model (doc/model.md) follows every storage node as dV/dt = I_leak(V) / C_SN(V), with
 the write device's channel current scaled by each cell's own threshold offset, and reads it through
 a map taken from real reads of mem_core. Its parameters come from block runs of the extracted array
-and sense column at each corner. At tt, 1.8 V, 105 C it gives a retention of 274.0 us against the
-transistors' 274.7 us, a 0 in both (model bench, CI run of commit b0441ed, error 0.24%). The
+and sense column at each corner. At tt, 1.8 V, 105 C it gives a retention of 270.8 us against the
+transistors' 271.4 us, a 0 in both (model bench, CI run of commit 4e82296, error 0.22%). The
 transistors' figure on the drawn array lies well above the schematic study's 151.1 and 175.9 us, so
 the table is conservative there.
 
@@ -249,8 +247,9 @@ device yet, so the case stands in signoff/pending.
 The margin bench holds one word for the table's longest interval (52.1 us) at 105 C, with one 1
 cell's write device 4.5 sigma leakier than typical and one 0 cell's 4.5 sigma weaker, then reads it
 (`signoff sim signoff/rasp_keeper.toml margin --corner ff`, ff, 1.98 V, 105 C, array and columns
-extracted, a design run on this netlist). When SAE fires the leaky 1 is 288.3 mV below the sampled
-reference and the high 0 is 173.0 mV above it, and the second read gives 265.8 and 178.3 mV.
+extracted, kit cells extracted from the kit's layouts, a design run on this netlist). When SAE fires
+the leaky 1 is 310.5 mV below the sampled reference and the high 0 is 181.6 mV above it, and the
+second read gives 290.6 and 184.7 mV.
 
 ## Specification
 
@@ -258,24 +257,24 @@ Every row of the specification is a row of `signoff run signoff/rasp_keeper.toml
 signoff/corners.toml: tt (1.8 V, 27 C), ss (1.62 V, -40 C, high R and C), ff (1.98 V, 105 C, low R
 and C), sf (1.62 V, -40 C) and fs (1.62 V, 105 C). In this kit's model files the section sf makes
 the nfet fast and the pfet slow, and fs the reverse. The results below are from the CI run of commit
-b0441ed (`.ci/run` on a clean clone, 8 cores, 52.6 minutes, SIGNOFF PASS in all three
+4e82296 (`.ci/run` on a clean clone, 8 cores, 54.3 minutes, SIGNOFF PASS in all three
 configurations).
 
 | Row | Limit | Result | Bench and corner | Source |
 |---|---|---|---|---|
-| Bit errors, checkerboard and inverse, calibrated refresh (function_typical, bit_errors) | 0 at every corner | 0 at tt, ss, ff, sf and fs (codes 16, 17, 16, 14, 18; intervals 1849, 1906, 1849, 1849, 1965 cycles) | macro, every corner | extracted array and columns, rest schematic |
-| Bit errors, calibrated at -40 C, held and read at 105 C (bit_errors_cold_calibration) | 0 at ff | 0 (cold code 20, interval 41.76 us, hot code 16, sense margin 153.38 mV) | coldcal, ff | extracted array and columns |
-| Sense margin at the end of the calibrated interval (sense_margin) | at least 50 mV at ff | 153.35 mV; 171.20 at tt, 177.59 at ss, 173.72 at sf, 143.04 mV at fs | macro, ff | extracted array and columns |
-| Read access, CLK pin to Q pin (read_access) | at most 6 ns at ss | 5.61 ns, each Q pin loaded by a kit inv_1 and 10 fF | access, ss, design run | extracted array, columns and kit cells |
+| Bit errors, checkerboard and inverse, calibrated refresh (function_typical, bit_errors) | 0 at every corner | 0 at tt, ss, ff, sf and fs (codes 16, 18, 16, 14, 18; intervals 1849, 1965, 1849, 1849, 1965 cycles) | macro, every corner | extracted array and columns, rest schematic |
+| Bit errors, calibrated at -40 C, held and read at 105 C (bit_errors_cold_calibration) | 0 at ff | 0 (cold code 20, interval 41.76 us, hot code 16, sense margin 159.92 mV) | coldcal, ff | extracted array and columns |
+| Sense margin at the end of the calibrated interval (sense_margin) | at least 50 mV at ff | 158.94 mV; 171.64 at tt, 177.48 at ss, 172.99 at sf, 150.67 mV at fs | macro, ff | extracted array and columns |
+| Read access, CLK pin to Q pin (read_access) | at most 6 ns at ss | 5.61 ns, each Q pin loaded by a kit inv_1 and 10 fF | access, ss | extracted array, columns and kit cells |
 | Calibration cycles after reset release (calibration_cycles) | at most 100 | 91 at every corner | macro, every corner | transistors with cal_ctrl in Icarus |
-| Refresh sweep energy (refresh_energy) | at most 100 pJ at tt | 98.44 pJ for all 1s (checkerboard 96.83, inverse 96.67, all 0s 79.54 pJ), each Q pin loaded by a kit inv_1 and 10 fF | power, tt, design run | extracted array, columns and kit cells |
-| Idle current, detector off, CLK stopped (idle_current) | at most 0.25 uA at tt | 0.039 uA | power, tt, design run | extracted array, columns and kit cells |
+| Refresh sweep energy (refresh_energy) | at most 100 pJ at tt | 98.44 pJ for all 1s (checkerboard 96.83, inverse 96.67, all 0s 79.54 pJ), each Q pin loaded by a kit inv_1 and 10 fF | power, tt | extracted array, columns and kit cells |
+| Idle current, detector off, CLK stopped (idle_current) | at most 0.25 uA at tt | 0.039 uA | power, tt | extracted array, columns and kit cells |
 | Detector code at 27 C, ss / tt / ff (detector_code_*) | 1 to 30, at least 1 LSB apart | 15 / 16 / 17, 1 LSB apart | detector | schematic |
 | Raw code spread, 40 mismatch samples (detector_mismatch_*) | at most 1 LSB | 0 LSB, every sample reads 16 | detector, tt, 40 samples | schematic |
-| Bias start-up to 1% of I0 (bias_startup) | at most 240 ns | 79.7 (ff) to 207.6 ns (ss) | startup, every corner | schematic |
+| Bias start-up to 1% of I0 (bias_startup) | at most 240 ns | 79.7 (ff) to 207.4 ns (ss) | startup, every corner | schematic |
 | Loop one code below the highest holding code (loop_holds) | hold ratio at least 0.9 | 0.99999 to 1 | loop, every corner | schematic |
 | Loop two codes above it (loop_decays) | off ratio at most 0.1 | 0.047 to 0.078 (sf) | loop, every corner | schematic |
-| Model retention against transistors (model_retention) | within 20% | 0.24% (model 274.0 us, transistors 274.7 us, a 0 in both) | model, tt, 105 C | model against extracted array and columns |
+| Model retention against transistors (model_retention) | within 20% | 0.22% (model 270.8 us, transistors 271.4 us, a 0 in both) | model, tt, 105 C | model against extracted array and columns |
 | Logic bench failures (logic_bench) | 0 | 0 over 530 calibrations | logic | RTL and detector model in Icarus |
 | Unknown outputs after reset (logic_reset) | 0 | 0 over 543 checks | logic | RTL in Icarus |
 | Routing violations (flow_violations) | 0 | 0 | flow | routed cal_ctrl |
@@ -286,12 +285,12 @@ The project adds its own rows, each a limit that the rows above rest on.
 
 | Row | Limit | Result | Bench and corner | Source |
 |---|---|---|---|---|
-| Worst margin after the longest interval, 4.5 sigma leaky 1 and high 0 (read_margin_leaky_cell) | at least 90 mV at fs and ff | 156.0 mV at fs, 173.0 mV at ff | margin, fs and ff | extracted array and columns |
-| Worst fresh 0 margin through a refresh and a read (cold_zero_margin) | at least 90 mV at ss and sf | 177.3 mV at ss, 170.6 mV at sf | read_swing, ss and sf | extracted array and columns |
-| Sense latch offset sigma, 40 samples (sense_offset_sigma) | at most 10 mV at ff | 7.89 mV | sense_offset, ff | extracted column |
-| Worst of 256 model cells over the longest interval the table gives the process (model_hold_ratio) | at least 1 at tt, 105 C | 5.89 (238.6 us over 40.5 us) | model, tt, 105 C | model, parameters from extracted blocks |
-| gc_array: DRC, LVS, far read ratio | 0, match, at least 2 | 0, match, 11.2 (sf) to 56.9 (fs) | signoff/gc_array.toml, every corner, run on this netlist outside CI | extracted |
-| sense_column: DRC, LVS, SAE to Q at 50 mV | 0, match, at most 1.5 ns | 0, match, 0.43 (ff) to 0.71 ns (fs) | signoff/sense_column.toml, every corner, run on this netlist outside CI | extracted |
+| Worst margin after the longest interval, 4.5 sigma leaky 1 and high 0 (read_margin_leaky_cell) | at least 90 mV at fs and ff | 172.9 mV at fs, 181.6 mV at ff | margin, fs and ff | extracted array and columns |
+| Worst fresh 0 margin through a refresh and a read (cold_zero_margin) | at least 90 mV at ss and sf | 177.0 mV at ss, 171.0 mV at sf | read_swing, ss and sf | extracted array and columns |
+| Sense latch offset sigma, 40 samples (sense_offset_sigma) | at most 10 mV at ff | 6.86 mV | sense_offset, ff | extracted column |
+| Worst of 256 model cells over the longest interval the table gives the process (model_hold_ratio) | at least 1 at tt, 105 C | 5.81 (235.4 us over 40.5 us) | model, tt, 105 C | model, parameters from extracted blocks |
+| gc_array: DRC, LVS, far read ratio | 0, match, at least 2 | 0, match, 11.2 (sf) to 56.9 (fs) | signoff/gc_array.toml, every corner | extracted |
+| sense_column: DRC, LVS, SAE to Q at 50 mV | 0, match, at most 1.5 ns | 0, match, 0.43 (ff) to 0.71 ns (fs) | signoff/sense_column.toml, every corner | extracted |
 
 Four planted faults are run by signoff on copies of the project, and each must turn a passing row
 into a failing one: the replica comparator's inputs swapped (read_margin_leaky_cell), a missing RBL
@@ -335,7 +334,7 @@ flow`, which runs `python3 flow/run.py` into build/flow/). The flow repairs timi
 slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V), the kit's Liberty views nearest the supply
 range, and the script then times the routed netlist with its extracted parasitics, one corner at a
 time, with a 20 ns clock and a 5% derate early and late. The figures are from the CI run of commit
-b0441ed (`signoff run`, bench flow).
+4e82296 (`signoff run`, bench flow).
 
 | Figure | Result |
 |---|---|
@@ -367,8 +366,8 @@ and the SR data latch.
   cannot reach 2, because the junction and not the write device sets retention.
 - Only the array and the sense columns are drawn, wire resistance is not extracted, and no LEF is
   written.
-- The whole-macro bench took 37 to 43 minutes a corner in the CI run of commit b0441ed against the
-  20 minutes planned, and the whole CI run 52.6 minutes and about 265 CPU minutes against 35 and 200.
+- The whole-macro bench took 44 to 48 minutes a corner in the CI run of commit 4e82296 against the
+  20 minutes planned, and the whole CI run 54.3 minutes and about 370 CPU minutes against 35 and 200.
 - At fs, 1.62 V, 105 C the model's worst cell of 256 ends the interval of an fs die calibrated cold
   with less than the 90 mV limit. A design run on transistors gives it 119.7 mV, but no CI row
   shifts a read device.

@@ -272,36 +272,40 @@ three macro runs ran on the same netlist and machine, side by side with four to 
 
 ## CI run on a clean clone
 
-`HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone of commit b0441ed, on 8 cores, with one
-`make retention` of two processes running beside it for its first 20 minutes. It took 52.6 minutes
-and about 265 minutes of CPU (user time of the whole run). All three configurations ended in SIGNOFF
-PASS: signoff/rasp_keeper.toml with 28 of 28 rows, both goals and 3 of 3 faults, gc_array and
-sense_column with DRC, LVS, their rows and the layout fault. The array and the sense columns are
-extracted in every memory run below; times are from the run folders, at the slowest corner or
-sample where a bench ran more than one.
+`HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone of commit 4e82296, on 8 cores, with
+nothing else running. It took 54.3 minutes and about 370 minutes of CPU (the sum of the times of
+its run folders below; the whole run's user time was not taken). All three configurations ended in
+SIGNOFF PASS: signoff/rasp_keeper.toml with 28 of 28 rows, both goals and 3 of 3 faults, gc_array
+and sense_column with DRC, LVS, their rows and the layout fault. The array, the sense columns and
+every kit standard cell are extracted in every memory run below; times are from the run folders, at
+the slowest corner or sample where a bench ran more than one.
 
 | Bench | Corner | Figures | Time |
 |---|---|---|---|
-| macro | tt | 0 bit errors, sense margin 171.20 mV, 91 cycles, code 16, interval 1849 cycles (36.98 us) | 39 min |
-| macro | ss | 0 bit errors, sense margin 177.59 mV, code 17, 1906 cycles | 41 min |
-| macro | ff | 0 bit errors, sense margin 153.35 mV, code 16, 1849 cycles | 39 min |
-| macro | sf | 0 bit errors, sense margin 173.72 mV, code 14, 1849 cycles | 43 min |
-| macro | fs | 0 bit errors, sense margin 143.04 mV, code 18, 1965 cycles | 37 min |
-| coldcal | ff | 0 bit errors, sense margin 153.38 mV, cold code 20, interval 41.76 us, hot code 16 | 39 min |
-| power | tt | sweep of all 1s 99.94 pJ, idle 0.035 uA | 11 min |
-| model | tt, 105 C | model 274.0 us, transistors 274.7 us, error 0.24%; hold ratio 5.89 | 10 min |
-| access | ss | read access 4.96 ns | 4 min |
-| read_swing | ss, sf | worst 0 margin 177.3 mV; 170.6 mV | 3 min each |
-| margin | fs, ff | 156.0 mV; 173.0 mV | about 1 min each |
-| sense_offset | ff, 40 samples | sigma 7.89 mV | under 1 min a sample |
-| detector | ss, tt, ff at 27 C; tt at 105 C; ff; tt 40 samples | codes 15, 16, 17; 15; 16; every sample 16 | 40 s at most a run |
-| loop, startup | every corner | hold ratio 0.99999 to 1, off ratio 0.047 to 0.078; bias settles in 79.7 to 207.6 ns | under 1 min a run |
+| macro | tt | 0 bit errors, sense margin 171.64 mV, 91 cycles, code 16, interval 1849 cycles (36.98 us) | 47 min |
+| macro | ss | 0 bit errors, sense margin 177.48 mV, code 18, 1965 cycles | 48 min |
+| macro | ff | 0 bit errors, sense margin 158.94 mV, code 16, 1849 cycles | 45 min |
+| macro | sf | 0 bit errors, sense margin 172.99 mV, code 14, 1849 cycles | 48 min |
+| macro | fs | 0 bit errors, sense margin 150.67 mV, code 18, 1965 cycles | 44 min |
+| coldcal | ff | 0 bit errors, sense margin 159.92 mV, cold code 20, interval 41.76 us, hot code 16 | 46 min |
+| power | tt | sweep 98.44 pJ (all 1s; checkerboard 96.83, inverse 96.67, all 0s 79.54 pJ), idle 0.039 uA | 40 min |
+| model | tt, 105 C | model 270.78 us, transistors 271.37 us, error 0.22%; hold ratio 5.81 | 12 min |
+| access | ss | read access 5.61 ns | 10 min |
+| read_swing | ss, sf | worst 0 margin 177.03 mV; 171.04 mV | 3 min each |
+| margin | fs, ff | 172.86 mV; 181.58 mV | about 1.3 min each |
+| sense_offset | ff, 40 samples | sigma 6.86 mV | 9 to 16 s a sample |
+| detector | ss, tt, ff at 27 C; tt at 105 C; ff; tt 40 samples | codes 15, 16, 17; 15; 16; every sample 16 | under 1 min a run |
+| loop, startup | every corner | hold ratio 0.99999 to 1, off ratio 0.047 to 0.078; bias settles in 79.7 to 207.4 ns | under 1 min a run |
 | logic | none | failures 0, reset_unknowns 0 | seconds |
-| flow | slow and fast | 0 violations, setup 12.93 / 14.90 ns, hold 0.363 / 0.117 ns | about 1.5 min |
-| faults replica_inputs_swapped, cal_ctrl_keeps_lowest, replica_trip_divider_swapped | as their rows | each caught by its row | 449 s in all |
-| gc_array, sense_column | every corner | DRC 0, LVS match, far read ratio 11.2 to 56.6, SAE to Q 0.54 to 0.90 ns | under 1 min each |
+| flow | slow and fast | 0 violations, setup 12.93 / 14.90 ns, hold 0.363 / 0.117 ns | 1.6 min |
+| faults replica_inputs_swapped, cal_ctrl_keeps_lowest, replica_trip_divider_swapped | as their rows | each caught by its row (read_margin_leaky_cell, logic_bench, read_margin_leaky_cell) | 85 s in all |
+| gc_array, sense_column | every corner | DRC 0, LVS match, far read ratio 11.2 to 56.9, SAE to Q 0.43 to 0.71 ns | under 1 min each |
 
-Every figure of the earlier rows equals that of the CI run of commit 78caf66 (58.5 minutes, 350 CPU
-minutes, macro corners 46 to 55 minutes). The six whole-macro runs are still
-about 240 of the CPU minutes and set the run's length, so the CI run misses its 35 minutes and 200
-CPU minutes.
+The CI run of commit b0441ed, on the kit's plain cell netlists and the earlier sense column, took
+52.6 minutes and about 265 CPU minutes, with whole-macro corners of 37 to 43 minutes; that of
+commit 7b034e6, the first with the kit cells extracted, took 62.8 minutes and failed on the replica
+divider fault, which no longer moved model_hold_ratio (doc/model.md). The CI run of commit 78caf66
+took 58.5 minutes and 350 CPU minutes, with whole-macro corners of 46 to 55 minutes.
+
+The six whole-macro runs are about 280 of the CPU minutes and set the run's length, so the CI run
+misses its 35 minutes and 200 CPU minutes.
