@@ -270,6 +270,19 @@ worst margin fell to 117.6 mV and single columns moved by up to 96 mV, because a
 about 1 V/ns at SAE and a shift of SAE by tens of picoseconds moves it that far. Gear stays. All
 three macro runs ran on the same netlist and machine, side by side with four to six other runs.
 
+The refresh-energy and read-access fixes were timed against the netlist before them, each
+`signoff sim signoff/rasp_keeper.toml macro --corner tt -j 1` with every kit cell extracted, the
+three side by side on 8 cores with nothing else running:
+
+| Netlist | Worst margin | Wall time | User time |
+|---|---|---|---|
+| commit 7b034e6, before the fixes | 169.39 mV | 41.2 minutes | 2469 s |
+| commit d159915, the refresh-energy fix | 171.84 mV | 43.1 minutes | 2579 s |
+| commit 4e82296, with the read-access fix | 171.64 mV | 43.6 minutes | 2609 s |
+
+All three gave 0 bit errors, 91 calibration cycles and code 16. The read-access fix costs the
+whole-macro run 1.2% and both fixes 5.7% of the time before them.
+
 ## CI run on a clean clone
 
 `HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone of commit 4e82296, on 8 cores, with

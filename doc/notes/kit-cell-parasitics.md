@@ -89,3 +89,7 @@ mV harder, held 46.8 us) read its 1 with 118.7 mV on the second read on commit 7
 gave 97.4 mV (the four read-speed cells and the inv_8 back to their earlier sizes), 103.6 mV (the
 replica precharge at 1 um) and 95.0 mV (20 fF on SAE and PRE_N). With SAE on an inv_4 and the
 replica precharge at 1 um, as the design is now, it reads 130.9 mV and 119.7 mV.
+
+The whole-macro run at tt took 43.6 minutes on this netlist against 43.1 minutes with the
+refresh-energy fix alone and 41.2 minutes on commit 7b034e6, three runs side by side (doc/runs.md,
+Simulation time); the CI run took 54.3 minutes against 62.8 minutes on commit 7b034e6.
