@@ -15,7 +15,8 @@ Xreference_sample VREF_COLUMN PRE_N VREF VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.
 Xreference_hold VSS VREF_COLUMN VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=1.0 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * StrongARM latch
-* Offset sigma 7.75 mV and mean +2.5 mV over 40 mismatch samples at ff (extracted column).
+* Offset sigma 6.86 mV and mean +1.56 mV over 40 mismatch samples at ff (sense_offset, seed 1,
+* extracted column, CI run of commit 748a41a).
 * The X nodes keep reset pfets of their own. Recharged only through the latch nfets, X would start
 * each decision at a level set by the idle time before it, and the extracted offset would move by
 * 17 mV at ff between a 20 ns cycle and a 1 us idle.

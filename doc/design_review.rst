@@ -271,3 +271,8 @@ Findings after the extracted periphery
      - minor
      - Kit cells stated as extracted from the kit's layouts; each Q pin drives one kit gate and 10 fF.
      - README, datasheet
+   * - K4
+     - In a read after a refresh, Q shows the refreshed word's differing bits from 1.09 ns until SAE.
+     - minor
+     - None in the circuit; the datasheet gives a Q hold of 1.09 ns and Q undefined until access.
+     - design runs of an access bench copy; no CI row

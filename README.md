@@ -107,7 +107,7 @@ from the rising clock edge, so WWL and WBL are released whatever CLK does next.
 | ADDR[3:0], D[15:0] | input | word address and write data |
 | WE, RE, REF | input | write, read, refresh one word; ignored until CAL_DONE |
 | VREF | analog input | sense reference, about 200 mV below VDD and tracking it |
-| Q[15:0] | output | read data, valid within 6 ns of the clock edge and held until the next read; each Q pin drives one kit gate and up to 10 fF of wire |
+| Q[15:0] | output | read data, valid within 6 ns of the clock edge and held until at least 1 ns after the next read's edge; each Q pin drives one kit gate and up to 10 fF of wire |
 | CAL_DONE | output | calibration finished |
 | DET_CODE[4:0] | output | raw detector code, for test |
 | INTERVAL[15:0] | output | refresh interval in CLK cycles, saturating |
@@ -148,7 +148,7 @@ OpenSTA, the kit and OpenROAD-flow-scripts) and calls
 minutes on 8 cores and about 370 minutes of CPU (summed from the times of its run folders, not
 measured as a whole), and ended in SIGNOFF PASS for all three configurations. Each whole-macro
 corner took 44 to 48 minutes there, against the 20 minutes planned, because the deck runs at
-`set xtrtol=2` (doc/notes/command-flop-flips.md) and the kit cells are now extracted. The CI run
+`set xtrtol=2` (doc/notes/command-flop-flips.md) and the kit cells are extracted. The CI run
 misses its 35 minutes and 200 CPU minutes, so a 2-core machine would not finish within CI's 120
 minutes (doc/runs.md). Each run of a
 memory bench holds about 2.1 GB, so eight at once need about 17 GB of memory.

@@ -30,7 +30,7 @@ configurations).
 | D[15:0] | input | write data |
 | WE, RE, REF | input | write, read, refresh one word (read and write back in one cycle); at most one a cycle, ignored until CAL_DONE |
 | VREF | analog input | sense reference from the SoC, about 200 mV below VDD and tracking it |
-| Q[15:0] | output | read data, held until the next read; a write or a refresh leaves it alone. Each Q pin drives one kit gate and up to 10 fF of wire |
+| Q[15:0] | output | read data, valid by the access time and held until at least 1.09 ns after the next read's edge (Timing); a write or a refresh leaves it alone. Each Q pin drives one kit gate and up to 10 fF of wire |
 | CAL_DONE | output | calibration finished; stays high until the next reset |
 | DET_CODE[4:0] | output | raw detector code, for test |
 | INTERVAL[15:0] | output | refresh interval in CLK cycles, saturating |
@@ -42,6 +42,7 @@ configurations).
 | Clock | 50 MHz | |
 | Command and data setup, hold at CLK rising | 10 ns, 10 ns as driven by the benches | commands change at the falling edge |
 | CLK to Q valid, read | 5.61 ns (limit 6 ns) | ss, 1.62 V, -40 C, a word of sixteen 1s after 0000, the last Q pin at VDD/2, each Q pin loaded by a kit inv_1 and 10 fF; access bench, extracted array, columns and kit cells |
+| CLK to Q change, read (Q hold) | at least 1.09 ns | ff process, 1.98 V, -40 C, a read that follows a refresh of another word; a design run of a copy of the access bench with added measures, extracted array, columns and kit cells. Between the hold and the access time Q is not defined: after a refresh it shows the refreshed word's differing bits for a while (doc/memory.md, Timing) |
 | CLK high after a write | at least 10 ns | WBL is back at 0 V 9.71 ns after the edge at ss (access bench) |
 | Reset release to CAL_DONE | 91 cycles (limit 100) | every corner, macro bench, and the logic bench for every flip point |
 | One refresh sweep | 16 cycles | one REF a word |

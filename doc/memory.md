@@ -171,6 +171,23 @@ A word of sixteen 1s reads last, because the sixteen read currents and the repli
 read source up, so the replica bitline reaches its trip level later. In the read of 5555 a fresh 1
 swung 689 mV by SAE and a fresh 0 none, which left the 0 198.2 mV of margin.
 
+Each Q pin's read data latch opens with the read flag, a kit dfxtp_1 on the memory clock, and stays
+open for the whole cycle of a read, while the sense column's own latch keeps its last decision until
+SAE. After a refresh that decision is the refreshed word, so in a read that follows a refresh a Q
+pin whose bit differs shows the refreshed bit from the opening of the latch until SAE decides the
+read. Copies of the access bench with measures added (design runs, `signoff sim ... access` on a
+copy of this netlist, extracted as above) read 0000 after AAAA with FFFF refreshed between:
+
+| Corner | Read flag | Q0 rises to the refreshed 1 | Q0 back below VDD/2 | Earliest Q change in a read after a read |
+|---|---|---|---|---|
+| ff process, 1.98 V, -40 C, low R and C (outside the five corners, the fastest logic) | 0.75 ns | 1.09 ns | 2.20 ns | 2.47 ns |
+| ff, 1.98 V, 105 C | 0.78 ns | 1.13 ns | 2.59 ns | 2.78 ns |
+| ss, 1.62 V, -40 C | 1.75 ns | 2.55 ns | 4.93 ns | 5.61 ns |
+
+Q is therefore held for at least 1.09 ns after the edge of a read and is valid by the access time;
+between the two it is not defined. Every read of these runs was right and read_access at ss was
+5.61 ns, as in the committed bench.
+
 The D latches reopen when CLK falls, so CLK must stay high until WBL has returned after a write,
 9.7 ns at ss. A 50% duty cycle at 50 MHz gives that. A refresh at ss ends after the falling
 edge, which is harmless because its address, its command and its data are all held inside

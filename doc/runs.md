@@ -26,6 +26,7 @@ kit's layout (tools/kit_cells.py). Up to eight ran at once on 8 cores.
 | the same on a copy with tests/faults/replica_trip_divider_swapped.patch | tt, 105 C | worst cell 79.38 us, hold ratio 1.96, model 305.81 us against transistors 303.71 us; the row is met | model against extracted blocks | 11.4 minutes |
 | margin on the same copy | fs; ff | 66.57 mV, so read_margin_leaky_cell fails; 171.15 mV | extracted | about 3 minutes each |
 | a copy of the margin deck at fs with the write device of row 5, column 0 10.47 mV easier and its read device 45.42 mV harder, held 46.8 us (the fs tail of signoff/pending) | fs, 1.62 V, 105 C | the 1 read with 130.9 mV, then 119.7 mV back to back; worst 0 187.8 mV | extracted | about 3 minutes |
+| a copy of the access deck with measures of Q0 in the read of 0000 after the refresh of FFFF, and of the first Q change in the read after it | ff process, 1.98 V, -40 C, low R and C (a scratch corner); ff; ss | Q0 rises to the refreshed 1 at 1.09, 1.13, 2.55 ns and falls back at 2.20, 2.59, 4.93 ns; first change after a read 2.47, 2.78, 5.61 ns; read_access 2.47, 2.80, 5.61 ns; no wrong read | extracted | about 10 minutes each, three side by side |
 | `signoff run signoff/sense_column.toml`, `signoff run signoff/gc_array.toml` | every corner | SIGNOFF PASS both; SAE to Q at 50 mV 0.43 (ff) to 0.71 ns (fs); far read ratio 11.25 (sf) to 56.92 (fs) | extracted | a few minutes each |
 
 ### Model, logic and flow
