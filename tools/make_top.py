@@ -50,6 +50,8 @@ def lines():
     yield "* read data latches, open for the whole cycle of a read"
     yield "* A refresh updates the sense columns' data latches for its write-back, but Q keeps the last"
     yield "* word read, so a sweep of alternating words does not toggle the Q pins and their loads."
+    yield "* In a read after a refresh Q shows the refreshed word until SAE; the datasheet's Q hold is"
+    yield "* the read flag's delay and the latch's, 1.09 ns at ff, 1.98 V, -40 C."
     yield "xread_flag mem_clk re_i VSS VSS VDD VDD read sky130_fd_sc_hd__dfxtp_1"
     yield "xread_invert read VSS VSS VDD VDD read_n sky130_fd_sc_hd__inv_1"
     yield "cw_read read VSS 16f"
