@@ -64,6 +64,16 @@ about 1 pJ but slowed SWUNG by 0.12 ns, which lets the 1s swing longer and hides
 divider fault; a 0.42 um replica precharge pfet saved 0.07 pJ but took 12 mV from the fs tail's
 margin below.
 
+## Planted fault: replica trip divider swapped
+
+The CI run of commit 7b034e6, the first with the kit cells extracted, failed on this fault: its
+row model_hold_ratio stayed met. With the extracted cells SAE follows SWUNG later, so the 1s swing
+longer after the early trip. On the netlist of the two fixes below, a copy with the patch gave a
+worst model cell of 79.4 us, a hold ratio of 1.96 (doc/model.md, design runs), and took the leaky 1
+at fs from 172.9 mV to 66.6 mV, below the 90 mV of
+read_margin_leaky_cell, so the fault now names that row. The patch changes the same two lines as
+before, and only its header names the new row.
+
 ## Fix: read access
 
 With the kit cells extracted the clock reached RWL_EN 2.14 ns after the CLK pin at ss, and GO_READ's
