@@ -199,7 +199,7 @@ records (L1 to L10), and the revised plan was read once more (V1 to V5).
        the detector bench given a largest step of 0.9 ns. Bypass and the trapezoidal rule moved
        single column margins too far and were rejected. At xtrtol 3 and 4 the command flops then
        flipped in the simulator, so the deck runs at ``set xtrtol=2``
-       (``doc/notes/command-flop-flips.md``) and the bench takes 44 to 48 minutes a corner, most
+       (``doc/notes/command-flop-flips.md``) and the bench takes 37.5 to 48 minutes a corner over three CI runs, most
        of it in device evaluation (``doc/notes/macro-run-profile.md``). It stands in
        ``signoff/pending``.
      - ``doc/runs.md``: the two tt runs side by side, and each bench's time in the CI run

@@ -144,10 +144,11 @@ item that failed is listed in `signoff/pending`.
 `.ci/run` installs what the tests need (pytest and NumPy from PyPI, make and patch from Debian),
 checks that the machine image's tools are there (ngspice, Icarus, signoff, Magic, OpenROAD, Yosys,
 OpenSTA, the kit and OpenROAD-flow-scripts) and calls
-`make test`. The last CI run (commit 4e82296, on a clean clone with nothing beside it) took 54.3
-minutes on 8 cores and about 370 minutes of CPU (summed from the times of its run folders, not
-measured as a whole), and ended in SIGNOFF PASS for all three configurations. Each whole-macro
-corner took 44 to 48 minutes there, against the 20 minutes planned, because the deck runs at
+`make test`. The last CI run (commit f8e918b, on a clean clone with nothing beside it) took 46.4
+minutes on 8 cores and 337 minutes of CPU (user time of the whole run), and ended in SIGNOFF PASS
+for all three configurations with every figure of Results unchanged. Each whole-macro corner took
+37.5 to 42.8 minutes there (44 to 48 in the run of commit 4e82296, on the same circuits), against
+the 20 minutes planned, because the deck runs at
 `set xtrtol=2` (doc/notes/command-flop-flips.md) and the kit cells are extracted. The CI run
 misses its 35 minutes and 200 CPU minutes, so a 2-core machine would not finish within CI's 120
 minutes (doc/runs.md). Each run of a

@@ -367,8 +367,9 @@ and the SR data latch.
   cannot reach 2, because the junction and not the write device sets retention.
 - Only the array and the sense columns are drawn, wire resistance is not extracted, and no LEF is
   written.
-- The whole-macro bench took 44 to 48 minutes a corner in the CI run of commit 4e82296 against the
-  20 minutes planned, and the whole CI run 54.3 minutes and about 370 CPU minutes against 35 and 200.
+- The whole-macro bench took 37.5 to 42.8 minutes a corner in the CI run of commit f8e918b (44 to 48
+  in that of commit 4e82296, on the same circuits) against the 20 minutes planned, and the whole CI
+  run 46.4 minutes and 337 CPU minutes against 35 and 200.
 - At fs, 1.62 V, 105 C the model's worst cell of 256 ends the interval of an fs die calibrated cold
   with less than the 90 mV limit. A design run on transistors gives it 119.7 mV, but no CI row
   shifts a read device.

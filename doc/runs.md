@@ -321,5 +321,12 @@ commit 7b034e6, the first with the kit cells extracted, took 62.8 minutes and fa
 divider fault, which no longer moved model_hold_ratio (doc/model.md). The CI run of commit 78caf66
 took 58.5 minutes and 350 CPU minutes, with whole-macro corners of 46 to 55 minutes.
 
-The six whole-macro runs are about 280 of the CPU minutes and set the run's length, so the CI run
-misses its 35 minutes and 200 CPU minutes.
+The CI runs of commits 748a41a and f8e918b, the same circuits with comments and documents changed,
+gave every row figure of the table unchanged. The run of 748a41a took 54.1 minutes and 395 CPU
+minutes (user time of the whole run). That of f8e918b took 46.4 minutes and 337 CPU minutes (user
+time), with whole-macro corners of 40.3 (tt), 40.0 (ss), 39.2 (ff), 42.8 (sf) and 37.5 minutes
+(fs), coldcal 39.6, power 34.7, access 9.3 and model 9.5 minutes, all from its run folders; the
+same circuits run 15% faster or slower from one run to the next on this machine.
+
+The six whole-macro runs are about 240 to 280 of the CPU minutes and set the run's length, so the
+CI run misses its 35 minutes and 200 CPU minutes.
